@@ -1,0 +1,39 @@
+SAR_LIB := build/sar/sar_cosim.so
+SAR_SRC := rtl/sar_cosim.v rtl/sar.sv
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+CONFIG := signoff/popbalun.toml
+
+# The benches' scripts run as python3 under signoff, so the project's environment goes first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all startup test signoff clean
+
+all: $(SAR_LIB) $(VENV)/done
+
+# vlnggen works in the current folder and stops beside a stale inputs.h, so
+# it runs in an emptied build/sar. It exits with 0 on errors, hence the test.
+$(SAR_LIB): $(SAR_SRC)
+	rm -rf build/sar
+	mkdir -p build/sar
+	cd build/sar && ngspice vlnggen $(addprefix ../../,$(SAR_SRC))
+	test -f $@
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# MAIN JOB
+# whole-circuit start-up at typical: reached code, gain, imbalance, calibration time and power
+startup: all
+	signoff sim $(CONFIG) startup --corner tt
+
+test: $(VENV)/done
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. Each finding below has its
+failing case, the fix taken into the plan, and the test or run that covers it, with the result of that
+run where the typical corner can show it. Runs are on the schematic. R12 and R13 come from a second review
+of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - One rising edge strobed the comparator, registered its output and set the next trial, so each
+       bit took the previous bit's decision.
+     - high
+     - Two clock cycles a bit. The trial is set at a rising edge, the comparator strobes at the
+       falling edge of the second cycle, and the decision is registered 50 ns later. The kit's clock
+       gate on the inverted clock stops the strobe at done with no runt pulse.
+     - d_cosim runs of the search with an emulated comparator answering 10 ns after its strobe reached
+       every balance point tried (0, 1, 31, 32, 41, 62, 63). The start-up bench at tt reached code 20
+       where trim's emulation from .ac amplitudes predicts 23. The start-up imbalance at code 20 is
+       0.01 dB, while .ac gives 0.20 dB there, so the three codes are the difference between the
+       small-signal and the -20 dBm fundamentals, not a logic fault. The one-LSB agreement that the
+       review asked for is therefore not met and is listed in doc/design_notes.rst.
+   * - R2
+     - The coupling divider was left out, so balance needed 13 to 38% more gm2 than code 32 gives.
+     - high
+     - Cc of 10 pF with its bottom plate on rfin and Rb of 1 kohm (alpha near 0.93). The CS bias is
+       centred by its fixed current.
+     - trim prints the reached code: 23 at tt, 26 at ss_hot, 22 at ss_cold and 3 at ff_cold. ff_cold
+       lies outside the 8 to 56 the review asked for; its cause is in doc/design_notes.rst.
+   * - R3
+     - A positive-peak detector sees the CS output's second-order compression, which moves the
+       balance 0.3 to 0.6 dB away from the fundamentals.
+     - high
+     - Peak-to-peak detection on each side, compared through the averages of opposite peaks.
+     - Start-up runs at tt, with the averages replaced by the two positive peaks in a patched copy:
+       positive-peak detection reached code 21 and left 0.05 dB of imbalance in the fundamentals,
+       peak-to-peak detection reached code 20 and left 0.01 dB. The effect at this CS stage's
+       distortion is near 0.04 dB, smaller than the review's estimate.
+   * - R4
+     - An NMOS current DAC into the CS bias diode lowers gm2 as the code rises.
+     - high
+     - PMOS DAC sourcing into the diode.
+     - trim prints the smallest and largest step of the CS amplitude over the 64 codes. At tt the
+       smallest is +0.13%, so the amplitude rises at every code. The planted fault that reverses the
+       DAC's polarity must fail the start-up imbalance row.
+   * - R5
+     - The noise budget was optimistic, and ngspice's source resistor at 85 C reads the noise figure
+       low.
+     - high
+     - Every bench refers the noise figure to a 290 K source. The budget was redone on the kit's own
+       gamma, which .noise runs put at 1.2 to 2.2.
+     - pytest: a matched 6 dB pad reads 6.02 dB at 290 K and 6.72 dB at 358 K. trim's nf_db is 5.5 dB
+       at ss_hot, so the row is pending.
+   * - R6
+     - A 1 nF input DC block charges with tau near 100 ns, so the CG current is still high at the bit-5
+       strobe.
+     - high
+     - Benches use 100 pF, the most the source may use. The wait lasts three cycles after the
+       synchroniser.
+     - In the start-up run at tt, rfin averaged over ten tone periods before the bit-5 strobe is within
+       0.7 mV of its final value.
+   * - R7
+     - At ss_cold, 1.62 V and code 63, outn fell under its sink's saturation voltage and the search ran
+       away.
+     - high
+     - The followers are AC-coupled with their gates at vdd, so the output levels no longer move with
+       the code, and the sink keeps its margin at both slow corners.
+     - Planned: the headroom run at ss_cold and ss_hot, codes 0 and 63, with the tone. It is on the
+       pending list.
+   * - R8
+     - A StrongARM has no decision at a DC operating point, so a DC offset run returns the solver's
+       initial guess.
+     - medium
+     - The offset run holds the input amplitudes static and bisects over clocked strobes in a short
+       transient.
+     - The offset run, with a 5 mV threshold shift planted on one preamplifier input device, read back
+       4.98 mV without mismatch and 5.02 mV on mismatch seed 1, referred to the comparator's input.
+       Over 20 seeds at tt the offset in amplitude difference has a sigma of 4.1 mV (detector pair
+       3.4 mV, comparator 2.1 mV) against the planned 2.5 mV. trim's 30 samples at ss_hot give 3.9 mV
+       and all meet 0.8 dB.
+   * - R9
+     - An 80 ns low pulse on en between clock edges is missed by the synchroniser, and without a clock a
+       synchronous reset never loads code 32.
+     - medium
+     - en resets the search asynchronously and its release is synchronised.
+     - d_cosim runs: an 80 ns low pulse on en during bit 3 restarted the search, and power-up without a
+       clock kept code 32 with done low. The logic's own bench and the Icarus reset test come later.
+   * - R10
+     - The model's CS term left out alpha and Rb.
+     - medium
+     - The model's CS term is gamma/(alpha^2 gm2 Rs) with an Rb term.
+     - Not built yet: the model is on the pending list.
+   * - R11
+     - 0.3 mV of ripple with 50 ns of settling cannot both hold for a source-follower peak detector.
+     - medium
+     - 150 ns of settling in the two-cycle bit, about 3 mV of ripple on the hold capacitor and an RC
+       filter before the comparator.
+     - Steps of plus and minus 20% in outn's amplitude with 40 mV DC steps: 149.5 ns after the step
+       the comparator's input is within 0.10 mV of settled at tt and 0.27 mV at ss_cold, and the
+       ripple is 0.09 mV peak-to-peak at tt and 0.16 mV at ff_cold. With the bias current 35% low at
+       ss_cold the error reaches 0.37 mV, which misses; it is listed in doc/design_notes.rst.
+   * - R12
+     - The acceptance rows are judged on the schematic core, so a layout that adds 150 fF at rfin could
+       pass S11 on the schematic and miss it on silicon, and lna_core could land without DRC or LVS.
+     - high
+     - A configuration of kind analog for lna_core with DRC, LVS and extraction, and every acceptance
+       bench on the extracted core, failing when it is missing. IIP3 stays on the schematic.
+     - Not built yet: the drawn core and the extracted netlist in the benches are on the pending list.
+   * - R13
+     - With en tied to vdd as the supply rises, nothing resets the search, so a random code can be
+       frozen with done high.
+     - medium
+     - en must be held low until vdd is within its range, as the port table states. The datasheet
+       will state it too.
+     - The start-up bench ramps the supply with en low. A power-on reset is not built.

@@ -1,0 +1,73 @@
+# popbalun
+
+popbalun is a wideband balun-LNA for SKY130 that calibrates its own noise cancellation at start-up. It takes a single-ended 50 ohm input from 0.2 to 2 GHz and drives a differential output into the mixer of a multi-band receiver. A common-gate (CG) device terminates the source, and a common-source (CS) device, AC-coupled from the same input node, cancels the CG device's channel noise at the differential output. Cancellation and balance hold only while the two paths have equal gain, so at enable a 6-bit successive-approximation search trims the CS bias until the peak-to-peak amplitudes of a -20 dBm, 300 MHz tone at the two outputs match.
+
+```
+ rfin ──┬── M1 (CG) ── R1 ── vdd       xcg ── out_buffer ── outp ──┬── 1 pF (mixer)
+        │   sink M3                                                └── peak_detector ──┐
+        └── Cc ── M2 (CS) ── R2 ── vdd  xcs ── out_buffer ── outn ──┬── 1 pF (mixer)    │
+                  └ gate bias ← trim_dac (6 b) ← bias              └── peak_detector ──┤
+ clk ── clock_buffer ─────────────────────────────── clock gate ── comparator ◄─────────┘
+ en ──────────────────────────────── sar (SystemVerilog, d_cosim) ◄── decision ; code[5:0] ──► trim_dac
+```
+
+Every block is a hand-written ngspice subcircuit in `design/` on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The search is synthesisable SystemVerilog in `rtl/`, co-simulated in ngspice through d_cosim and Verilator. The kit's sky130_fd_sc_hd cells buffer the logic's outputs and gate the comparator's clock.
+
+## Results
+
+All figures below come from `signoff run signoff/popbalun.toml` on the schematic (no block is drawn yet), at the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C). The worst corner is named. The tables spec/table.md and spec/values.csv in build/signoff/popbalun/ hold every value of the latest run.
+
+| Figure | Limit | Result | Corner | Bench |
+|---|---|---|---|---|
+| Differential gain at 1 GHz, input node to the 1 pF loads | at least 14 dB | 18.6 dB | ss_hot | trim |
+| S11, 0.3 to 1.5 GHz | at most -8 dB | -8.7 dB | ss_hot | trim |
+| Noise figure at 1 GHz after calibration | at most 5 dB | 5.5 dB (unmet, pending) | ss_hot | trim |
+| Noise figure at 1 GHz after calibration, typical (stretch) | at most 3.5 dB | 4.4 dB | tt | trim |
+| Imbalance at 300 MHz after calibration | at most 0.8 dB | 0.12 dB | ss_cold | startup |
+| Calibration time from enable | at most 2 us | 1.75 us | ss_hot | startup |
+| Differential gain at 300 MHz after calibration | at least 14 dB | 19.7 dB | ss_cold | startup |
+| Supply power | at most 40 mW | 16.5 mW | tt | startup |
+| Mismatch yield, 30 samples | at least 28 of 30 | 30 of 30 | ss_hot | trim |
+| Edwards-Sinsky mu, codes 0, 32, 63 | at least 1 | 1.16 | ss_hot | stability |
+| Bias start-up | at most 500 ns | 363 ns | ss_cold | bias_start |
+| Bias loop gain | at most -3 dB | -6.2 dB | ff_cold | bias_loop |
+| IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | +0.3 dBm | tt | iip3 |
+
+What is not met or not built yet stands in `signoff/pending`, which CI prints.
+
+## Set-up
+
+The machine needs ngspice 45 with Verilator for d_cosim, Python 3.11 and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+
+On a fresh clone, this builds the search library and a Python environment, then runs the whole-circuit start-up at typical and prints the reached code, gain, imbalance, calibration time and power:
+
+    make startup
+
+This builds the same environment and passes the tests of the measurement code:
+
+    make test
+
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rfin | input | 50 ohm RF input, 0.2 to 2 GHz. It sits near 0.6 V, so the source is AC-coupled off chip through at most 100 pF. |
+| outp, outn | output | differential output, each for a 1 pF mixer input. outp carries the CG path. |
+| clk | input | 10 MHz calibration clock, CMOS levels |
+| en | input | high enables the bias and starts the calibration. Low powers the IP down and resets the search (code 32). en must be held low until vdd is within its range, because the search has no power-on reset. |
+| done | output | high once the code is frozen |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| design/ | one SPICE subcircuit per block, and popbalun.spice, which wires them |
+| rtl/ | the search and its d_cosim wrapper |
+| benches/ | ngspice decks and Python bench scripts |
+| popbalun/ | Python measurement code: raw files, noise figure, tones, S-parameters, search emulation |
+| signoff/ | the limits, the configuration and the pending list |
+| tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | design review and design notes |
