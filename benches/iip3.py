@@ -1,4 +1,3 @@
-"""IIP3 from the two-tone transient: tones at 1 and 1.01 GHz, third-order products at 0.99 and 1.02 GHz."""
 import os
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Least Edwards-Sinsky mu over the codes of the stability deck, with the output taken differentially."""
 import os
 import sys
 from pathlib import Path

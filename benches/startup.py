@@ -1,4 +1,3 @@
-"""Figures of the whole-circuit start-up transient, from the raw file that the deck wrote."""
 import os
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Trim search of one corner or mismatch sample: 64-code sweep, offset run, search emulation, figures."""
 import os
 import subprocess
 import sys

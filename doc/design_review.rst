@@ -27,14 +27,15 @@ of the plan.
        where trim's emulation from .ac amplitudes predicts 23. The start-up imbalance at code 20 is
        0.01 dB, while .ac gives 0.20 dB there, so the three codes are the difference between the
        small-signal and the -20 dBm fundamentals, not a logic fault. The one-LSB agreement that the
-       review asked for is therefore not met and is listed in doc/design_notes.rst.
+       review asked for is therefore not met, as the design notes record under Trim against start-up code.
    * - R2
      - The coupling divider was left out, so balance needed 13 to 38% more gm2 than code 32 gives.
      - high
      - Cc of 10 pF with its bottom plate on rfin and Rb of 1 kohm (alpha near 0.93). The CS bias is
        centred by its fixed current.
      - trim prints the reached code: 23 at tt, 26 at ss_hot, 22 at ss_cold and 3 at ff_cold. ff_cold
-       lies outside the 8 to 56 the review asked for; its cause is in doc/design_notes.rst.
+       lies outside the 8 to 56 the review asked for; the design notes give the cause under Bias diode
+       and M2 at different drain voltages.
    * - R3
      - A positive-peak detector sees the CS output's second-order compression, which moves the
        balance 0.3 to 0.6 dB away from the fundamentals.
@@ -50,7 +51,7 @@ of the plan.
      - PMOS DAC sourcing into the diode.
      - trim prints the smallest and largest step of the CS amplitude over the 64 codes. At tt the
        smallest is +0.13%, so the amplitude rises at every code. The planted fault that reverses the
-       DAC's polarity must fail the start-up imbalance row.
+       DAC's polarity fails the start-up imbalance row in the sign-off's faults check.
    * - R5
      - The noise budget was optimistic, and ngspice's source resistor at 85 C reads the noise figure
        low.
@@ -106,7 +107,8 @@ of the plan.
      - Steps of plus and minus 20% in outn's amplitude with 40 mV DC steps: 149.5 ns after the step
        the comparator's input is within 0.10 mV of settled at tt and 0.27 mV at ss_cold, and the
        ripple is 0.09 mV peak-to-peak at tt and 0.16 mV at ff_cold. With the bias current 35% low at
-       ss_cold the error reaches 0.37 mV, which misses; it is listed in doc/design_notes.rst.
+       ss_cold the error reaches 0.37 mV, which misses, as the design notes record under Settling at
+       ss_cold with low bias.
    * - R12
      - The acceptance rows are judged on the schematic core, so a layout that adds 150 fF at rfin could
        pass S11 on the schematic and miss it on silicon, and lna_core could land without DRC or LVS.
