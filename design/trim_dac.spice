@@ -9,14 +9,15 @@ xinv4 code4 vss vss vdd vdd code_b4 sky130_fd_sc_hd__inv_1
 xinv5 code5 vss vss vdd vdd code_b5 sky130_fd_sc_hd__inv_1
 
 * BINARY-WEIGHTED SOURCES
-* LSB of W 4 and L 1 on the bias gate, 1/6 of a bias unit (near 1.6 uA). With the fixed 4 units the
-* range is 0.43 to 1.55 times the current at code 32, because M2 at L 0.15 follows its current weakly.
-xsrc0 tail0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrc1 tail1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xsrc2 tail2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-xsrc3 tail3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
-xsrc4 tail4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.4 pd=4.64 ps=13.2
-xsrc5 tail5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.6 as=19.7 pd=9.28 ps=17.9
+* LSB of W 6 and L 1 on the bias gate, a quarter of a bias unit (2.5 uA). With the fixed half unit the
+* current runs from 0.06 to 1.91 times its value at code 32, so the CS gain moves by more than 20%
+* both ways at every corner.
+xsrc0 tail0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsrc1 tail1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xsrc2 tail2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+xsrc3 tail3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
+xsrc4 tail4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=16 ad=13.92 as=15.66 pd=4.64 ps=17.22
+xsrc5 tail5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=32 ad=27.84 as=29.58 pd=9.28 ps=21.86
 
 * SWITCHES
 xsw0 out code_b0 tail0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
