@@ -7,9 +7,11 @@ CONFIG := signoff/popbalun.toml
 # The benches' scripts run as python3 under signoff, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all startup test signoff clean
+.PHONY: all startup test signoff records clean
 
-all: $(SAR_LIB) $(VENV)/done
+all: $(SAR_LIB) $(VENV)/done layout
+
+include layout/layout.mk
 
 # vlnggen works in the current folder and stops beside a stale inputs.h, so
 # it runs in an emptied build/sar. It exits with 0 on errors, hence the test.
@@ -34,6 +36,12 @@ test: $(VENV)/done
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/lna_core.toml
+
+# RECORDS
+# crossings, headroom, noise breakdown and the cold mismatch runs, outside CI; writes doc/corners.rst
+records: all
+	python3 benches/records.py
 
 clean:
 	rm -rf build

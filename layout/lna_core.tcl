@@ -1,0 +1,469 @@
+# DEVICES
+# A transistor's w is one finger, so its width in the schematic is w times nf.
+set m1    {w 11 l 0.18 nf 20}
+set m3    {w 10 l 0.35 nf 18}
+set m1r   {w 10 l 0.18 nf 1}
+set m3d   {w 8.18 l 0.35 nf 1}
+set m2    {w 10 l 0.18 nf 36}
+set m2d   {w 14 l 0.18 nf 3}
+
+# res_high_po of width 0.69, 1.41, 2.85 or 5.73
+set load  {w 2.85 l 7.7}
+set rdeg  {w 5.73 l 2.82}
+set rdegd {w 0.69 l 9.79}
+set rr    {w 0.69 l 23.68}
+set rtop  {w 0.69 l 6.42}
+set rb    {w 1.41 l 3.19}
+
+# MIM arrays of nx by ny units, each at most 30 by 30
+set cbyp1 {w 29 l 29 nx 1 ny 2}
+set cbyp3 {w 29 l 29 nx 1 ny 1}
+set cc    {w 29 l 29 nx 3 ny 2}
+set cn    {w 6 l 6 nx 1 ny 1}
+
+# Load units from left to right: A of R1 (xcg), B of R2 (xcs), D a dummy tied to vdd
+set load_pattern {D A B B A D}
+
+set gds_file build/layout/lna_core.gds
+
+# GEOMETRY
+proc grid {value} {
+    expr {round($value * 200) / 200.0}
+}
+
+proc clamp {value low high} {
+    expr {min(max($value, $low), $high)}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc wire {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# Cuts from metal "bottom" up to metal "top" over one region, with landing metal around each.
+proc via {x y bottom top {width 0.32} {height 0.32}} {
+    set half_x [expr {max($width, 0.32) / 2.0}]
+    set half_y [expr {max($height, 0.32) / 2.0}]
+    for {set level $bottom} {$level <= $top} {incr level} {
+        rect m$level [expr {$x - $half_x - 0.06}] [expr {$y - $half_y - 0.06}] \
+            [expr {$x + $half_x + 0.06}] [expr {$y + $half_y + 0.06}]
+    }
+    for {set level $bottom} {$level < $top} {incr level} {
+        rect via$level [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
+}
+
+proc pin {name layer x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
+# Places a generated device with its centre at (x, y) and returns the centre.
+proc place {name device parameters x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$parameters
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [grid [expr {$x - ($x1 + $x2) / 2.0}]]um
+    move n [grid [expr {$y - ($y1 + $y2) / 2.0}]]um
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]]]
+}
+
+# The generator stretches and snaps the finger pitch of multi-finger devices, so it is measured
+# on two throwaway devices of two and three fingers.
+proc finger_pitch {parameters} {
+    if {[dict get $parameters nf] == 1} {
+        return [expr {[dict get $parameters l] + 0.29}]
+    }
+    foreach fingers {2 3} {
+        dict set parameters nf $fingers
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 probe$fingers {*}$parameters
+        select cell probe$fingers
+        lassign [box values] x1 y1 x2 y2
+        set width($fingers) [expr {$x2 - $x1}]
+        delete
+    }
+    return [grid [expr {$width(3) - $width(2)}]]
+}
+
+# NMOS with its own guard ring. Even stripes are the source, odd ones the drain. Metal 2 strips
+# run from the drains up to a drain spine above the ring and from the sources down to a source
+# spine below it. Each strip covers only the half of its stripe nearest its spine, so that no
+# drain strip runs beside a source strip and adds to the drain-source capacitance. The gate rows
+# are strapped in metal 1 and leave through the ring on gate_side (w or e) to a via stack, and the
+# ring is tied in metal 2 on the other side.
+proc mos {name parameters x y gate_side {gate_top 3}} {
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    set nf [dict get $parameters nf]
+    set pitch [finger_pitch $parameters]
+    set side [expr {$gate_side eq "w" ? -1 : 1}]
+    set tap_via [expr {$side < 0 ? "viagr" : "viagl"}]
+    lassign [place $name sky130_fd_pr__nfet_01v8 [concat $parameters $tap_via 100] $x $y] cx cy
+
+    set half [expr {$w / 2.0}]
+    set diff [expr {$nf * $pitch / 2.0 + 0.145}]
+    set ring_x [expr {$diff + 0.425}]
+    set ring_y [expr {$half + 0.785}]
+
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        set toward [expr {$i % 2 ? 1 : -1}]
+        set inner [expr {$cy - $toward * 0.1}]
+        rect m1 [expr {$xs - 0.145}] $inner [expr {$xs + 0.145}] [expr {$cy + $toward * $half}]
+        rect via1 [expr {$xs - 0.13}] $cy [expr {$xs + 0.13}] [expr {$cy + $toward * ($half - 0.1)}]
+        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.05}] [expr {$xs + 0.13}] [expr {$cy + $toward * ($ring_y + 0.6)}]
+    }
+    set drain [list [expr {$cx - $diff - 0.1}] [expr {$cy + $ring_y + 0.5}] [expr {$cx + $diff + 0.1}] [expr {$cy + $ring_y + 1.3}]]
+    set source [list [expr {$cx - $diff - 0.1}] [expr {$cy - $ring_y - 1.3}] [expr {$cx + $diff + 0.1}] [expr {$cy - $ring_y - 0.5}]]
+    rect m2 {*}$drain
+    rect m2 {*}$source
+
+    # gate rows, joined outside the ring
+    set row [expr {$half + 0.275}]
+    set last_finger [expr {$cx - $side * (($nf - 1) * $pitch / 2.0 + max(0.145, $l / 2.0))}]
+    set gate_x [expr {$cx + $side * ($ring_x + 0.5)}]
+    foreach y_row [list [expr {$cy + $row}] [expr {$cy - $row}]] {
+        rect m1 [expr {$gate_x + $side * 0.2}] [expr {$y_row - 0.115}] $last_finger [expr {$y_row + 0.115}]
+    }
+    rect m1 [expr {$gate_x - 0.2}] [expr {$cy - $row - 0.115}] [expr {$gate_x + 0.2}] [expr {$cy + $row + 0.115}]
+    via $gate_x $cy 1 $gate_top 0.32 [expr {max(0.6, $w - 1.0)}]
+
+    # ring tie
+    set tap_x [expr {$cx - $side * $ring_x}]
+    rect m1 [expr {$tap_x - 0.16}] [expr {$cy - $ring_y + 0.1}] [expr {$tap_x + 0.16}] [expr {$cy + $ring_y - 0.1}]
+    rect via1 [expr {$tap_x - 0.13}] [expr {$cy - $ring_y + 0.3}] [expr {$tap_x + 0.13}] [expr {$cy + $ring_y - 0.3}]
+    set tap [list [expr {$tap_x + $side * 0.13}] [expr {$cy - $ring_y + 0.2}] [expr {$tap_x - $side * 0.5}] [expr {$cy + $ring_y - 0.2}]]
+    rect m2 {*}$tap
+
+    set ::device($name) [dict create cx $cx cy $cy drain $drain source $source gate [list $gate_x $cy] tap $tap \
+        top [expr {$cy + $ring_y + 1.3}] bottom [expr {$cy - $ring_y - 1.3}] \
+        west [expr {$cx - $ring_x - 0.9}] east [expr {$cx + $ring_x + 0.9}]]
+}
+
+# res_high_po stripes side by side, each with its own end pads in metal 1.
+proc res {name parameters x y {count 1}} {
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    lassign [place $name $model [list l $l nx $count] $x $y] cx cy
+    set pitch [expr {$w + 0.48}]
+    set stripes {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend stripes [expr {$cx + ($i - ($count - 1) / 2.0) * $pitch}]
+    }
+    set ring_x [expr {($count * $pitch - 0.48) / 2.0 + 0.565}]
+    set ring_y [expr {$l / 2.0 + 2.645}]
+    set ::device($name) [dict create cx $cx cy $cy stripes $stripes pad_width [expr {$w - 0.3}] \
+        top [expr {$cy + $l / 2.0 + 1.0}] bottom [expr {$cy - $l / 2.0 - 1.0}] \
+        west [expr {$cx - $ring_x - 0.3}] east [expr {$cx + $ring_x + 0.3}] \
+        north [expr {$cy + $ring_y + 0.3}] south [expr {$cy - $ring_y - 0.3}]]
+}
+
+# Via stack on one end pad of a resistor stripe.
+proc res_via {name end top {stripe 0}} {
+    set x [lindex [dict get $::device($name) stripes] $stripe]
+    set y [dict get $::device($name) $end]
+    via $x $y 1 $top [dict get $::device($name) pad_width] 1.2
+    return [list $x $y]
+}
+
+# The generator joins the top plates of a column and the bottom-plate contacts beside it. Here the
+# bottom plates are joined in metal 3 under the whole array, and the columns' top plates go up to
+# a metal 4 bar above it. The bar runs 2.5 um past the array on each side, so that vias from
+# metal 3 land clear of the MIM's spacing to other metal 3.
+proc mim {name parameters x y} {
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    set nx [dict get $parameters nx]
+    set ny [dict get $parameters ny]
+    lassign [place $name sky130_fd_pr__cap_mim_m3_1 $parameters $x $y] cx cy
+    set dx [expr {$w + 3.06}]
+    set dy [expr {$l + 1.6}]
+    set first [expr {$cx - 0.73 - ($nx - 1) * $dx / 2.0}]
+    set last [expr {$first + ($nx - 1) * $dx}]
+    set top [expr {$cy + $ny * $dy / 2.0}]
+    set plate_half [expr {($ny - 1) * $dy / 2.0 + $l / 2.0 + 0.2}]
+    set plate [list [expr {$first - $w / 2.0 - 0.2}] [expr {$cy - $plate_half}] [expr {$last + $w / 2.0 + 1.66}] [expr {$cy + $plate_half}]]
+    rect m3 {*}$plate
+    set bar [list [expr {[lindex $plate 0] - 2.5}] [expr {$top + 0.6}] [expr {[lindex $plate 2] + 2.5}] [expr {$top + 1.6}]]
+    rect m4 {*}$bar
+    for {set column 0} {$column < $nx} {incr column} {
+        set xc [expr {$first + $column * $dx}]
+        rect m4 [expr {$xc - $w / 4.0}] [expr {$cy + $plate_half - 1.2}] [expr {$xc + $w / 4.0}] [expr {$top + 0.7}]
+    }
+    set ::device($name) [dict create cx $cx cy $cy plate $plate bar $bar \
+        west [expr {[lindex $bar 0]}] east [expr {[lindex $bar 2]}] north [lindex $bar 3] south [lindex $plate 1]]
+}
+
+# Half extents of a transistor with its spines and gate stack, before it is placed.
+proc mos_half_width {parameters} {
+    expr {[dict get $parameters nf] * [finger_pitch $parameters] / 2.0 + 0.57 + 0.9}
+}
+
+proc mos_half_height {parameters} {
+    expr {[dict get $parameters w] / 2.0 + 0.785 + 1.3}
+}
+
+proc mim_half_width {parameters} {
+    dict with parameters {
+        expr {(($nx - 1) * ($w + 3.06) + $w + 1.86) / 2.0}
+    }
+}
+
+proc mim_half_height {parameters} {
+    dict with parameters {
+        expr {$ny * ($l + 1.6) / 2.0}
+    }
+}
+
+proc get {name key {index {}}} {
+    set value [dict get $::device($name) $key]
+    if {$index ne {}} {
+        return [lindex $value $index]
+    }
+    return $value
+}
+
+proc middle {name key axis} {
+    set box [get $name $key]
+    if {$axis eq "x"} {
+        return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
+    }
+    return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
+}
+
+# START
+drc off
+units microns
+snap internal
+cellname rename (UNNAMED) lna_core
+
+# CG GROUP
+mos xm1 $m1 0 0 w
+set x_cg [get xm1 cx]
+mos xm3 $m3 $x_cg [expr {-[mos_half_height $m1] - [mos_half_height $m3] - 0.6}] w
+res xrdeg $rdeg $x_cg [expr {[get xm3 bottom] - 1.2 - [dict get $rdeg l] / 2.0 - 2.1}]
+
+# rfin between the CG source and the sink drain
+set rfin_band [list [expr {min([get xm1 source 0], [get xm3 drain 0])}] [get xm3 drain 1] \
+    [expr {max([get xm1 source 2], [get xm3 drain 2])}] [get xm1 source 3]]
+rect m2 {*}$rfin_band
+set rfin_y [expr {([lindex $rfin_band 1] + [lindex $rfin_band 3]) / 2.0}]
+via [middle xm3 drain x] $rfin_y 2 3 [expr {[lindex $rfin_band 2] - [lindex $rfin_band 0] - 0.5}] 1.6
+
+# source3 into the degeneration resistor
+set pad [res_via xrdeg top 2]
+rect m2 [expr {[lindex $pad 0] - 0.5}] [lindex $pad 1] [expr {[lindex $pad 0] + 0.5}] [get xm3 source 3]
+
+# vss ties of both stages, down the gap between the CG column and the coupling capacitor
+set vss_left [expr {max([get xm1 tap 2], [get xm3 tap 2], [lindex $rfin_band 2]) + 0.3}]
+set vss_right [expr {$vss_left + 0.7}]
+foreach name {xm1 xm3} {
+    rect m2 [get $name tap 0] [middle $name tap y] $vss_right [expr {[middle $name tap y] + 0.8}]
+}
+
+# CS GROUP
+mos xm2 $m2 [expr {max([get xm1 east], [get xm3 east], $vss_right) + 0.4 + [mos_half_width $m2]}] 0 e 4
+rect m2 $vss_left [get xm2 source 1] [get xm2 tap 2] [get xm2 tap 3]
+rect m2 [get xm2 tap 2] [get xm2 source 1] [get xm2 tap 0] [get xm2 tap 3]
+rect m2 [get xm2 tap 2] [get xm2 source 1] [get xm2 source 0] [get xm2 source 3]
+
+# coupling capacitor below M2, clear of the vss tie
+# Its bottom plates are on rfin, so that their capacitance to the substrate loads the 50 ohm source
+# rather than the CS gate.
+set cc_left [expr {$vss_right + 1.8}]
+set cc_top [expr {[get xm2 bottom] - 3.6}]
+mim xcc $cc [expr {$cc_left + [mim_half_width $cc]}] [expr {$cc_top - [mim_half_height $cc]}]
+
+# rfin on metal 3 from the band into the bottom plate
+set rfin_x [expr {[lindex [get xcc plate] 0] + 1.5}]
+wire m3 1.6 [list $x_cg $rfin_y $rfin_x $rfin_y $rfin_x [get xcc plate 3]]
+
+# CS gate: M2's gate stack down to the coupling capacitor's top plates
+lassign [get xm2 gate] g2_x g2_y
+wire m4 2.0 [list $g2_x $g2_y $g2_x [middle xcc bar y]]
+
+# neutralising capacitor and gate resistor beside the gate stack
+# Rb's lower pad stays above the CS source spine, which carries vss on to the diode.
+set rb_y [expr {max($g2_y - 1.0, [get xm2 source 3] + 1.5 + [dict get $rb l] / 2.0 + 1.0)}]
+res xrb $rb [expr {$g2_x + 2.0 + 1.5}] $rb_y
+set pad [res_via xrb top 3]
+mim xcn $cn [expr {$g2_x + 2.0 + [mim_half_width $cn]}] [expr {[lindex $pad 1] + 2.5 + [dict get $cn l] / 2.0}]
+rect m3 [expr {$g2_x - 0.3}] [expr {$g2_y - 0.4}] [expr {[lindex [get xcn plate] 0] + 0.5}] [expr {$g2_y + 0.4}]
+wire m3 0.8 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] [lindex [get xcn plate] 1]]
+rect m3 [expr {$g2_x - 0.3}] [expr {$g2_y - 0.4}] [expr {$g2_x + 0.3}] [lindex [get xcn plate] 1]
+wire m3 0.8 [list $g2_x [lindex [get xcn plate] 1] [lindex [get xcn plate] 0] [lindex [get xcn plate] 1]]
+
+# bias diode of the CS device
+# Its gate leaves on the east. On the west, the diode's gate stack, taller than M2's, would cross the
+# source join from M2 and short vbias_cs to vss.
+mos xm2d $m2d [expr {max([get xrb east], [get xcn east]) + 1.0 + [mos_half_width $m2d]}] [get xm2 cy] e
+lassign [get xm2d gate] vbias_x vbias_y
+set pad [res_via xrb bottom 3]
+wire m3 0.8 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] $vbias_y $vbias_x $vbias_y]
+set drain_y [middle xm2d drain y]
+via [get xm2d cx] $drain_y 2 3 0.6 0.5
+wire m3 0.8 [list $vbias_x $vbias_y $vbias_x $drain_y [get xm2d cx] $drain_y]
+pin vbias_cs m3 $vbias_x [expr {($vbias_y + $drain_y) / 2.0}]
+rect m2 [get xm2 source 2] [get xm2 source 1] [get xm2d source 2] [get xm2 source 3]
+rect m2 [get xm2d source 0] [get xm2d source 1] [get xm2d tap 2] [get xm2d source 3]
+rect m2 [get xm2d tap 0] [get xm2d source 1] [get xm2d tap 2] [get xm2d tap 3]
+
+# LOADS
+set unit_w [dict get $load w]
+set unit_l [dict get $load l]
+set load_y [expr {max([get xm1 top], [get xm2 top]) + 2.5 + $unit_l / 2.0 + 2.1}]
+res xload $load [expr {([get xm1 cx] + [get xm2 cx]) / 2.0}] $load_y [llength $load_pattern]
+set stripes [get xload stripes]
+set pad_half [expr {$unit_w / 2.0 - 0.02}]
+set array_left [expr {[lindex $stripes 0] - $pad_half}]
+set array_right [expr {[lindex $stripes end] + $pad_half}]
+
+# vdd across the upper pads
+set vdd_y [expr {$load_y + $unit_l / 2.0 + 1.0}]
+rect m1 $array_left [expr {$vdd_y - 0.8}] $array_right [expr {$vdd_y + 0.8}]
+via [expr {($array_left + $array_right) / 2.0}] $vdd_y 1 2 [expr {$array_right - $array_left - 0.4}] 1.2
+pin vdd m1 [expr {$array_left + 0.05}] $vdd_y
+
+# xcg and xcs bars across the lower pads, one via for each unit
+set xcg_y [expr {$load_y - $unit_l / 2.0 - 0.5}]
+set xcs_y [expr {$load_y - $unit_l / 2.0 - 1.5}]
+foreach bar_y [list $xcg_y $xcs_y] {
+    rect m2 [expr {$array_left - 0.5}] [expr {$bar_y - 0.35}] [expr {$array_right + 0.5}] [expr {$bar_y + 0.35}]
+}
+foreach unit $load_pattern x $stripes {
+    switch $unit {
+        A {rect via1 [expr {$x - $pad_half + 0.2}] [expr {$xcg_y - 0.25}] [expr {$x + $pad_half - 0.2}] [expr {$xcg_y + 0.25}]}
+        B {rect via1 [expr {$x - $pad_half + 0.2}] [expr {$xcs_y - 0.25}] [expr {$x + $pad_half - 0.2}] [expr {$xcs_y + 0.25}]}
+    }
+}
+pin xcg m2 $array_left $xcg_y
+pin xcs m2 [expr {$array_right}] $xcs_y
+
+# dummies: the lower pad goes round the ring to vdd
+foreach end {0 end} direction {-1 1} {
+    if {[lindex $load_pattern $end] ne "D"} {
+        error "the load pattern must begin and end with a dummy"
+    }
+    set x [lindex $stripes $end]
+    set x_out [expr {$direction < 0 ? [get xload west] - 0.4 : [get xload east] + 0.4}]
+    wire m1 0.6 [list $x [get xload bottom] $x_out [get xload bottom] $x_out $vdd_y $x $vdd_y]
+}
+
+# drains up to the bars in metal 3
+foreach name {xm1 xm2} bar_y [list $xcg_y $xcs_y] {
+    set spine_y [middle $name drain y]
+    set low [expr {max([get $name drain 0], $array_left) + 0.5}]
+    set high [expr {min([get $name drain 2], $array_right) - 0.5}]
+    set x [expr {$name eq "xm1" ? $low + 0.5 : $high - 0.5}]
+    via $x $spine_y 2 3 0.8 0.5
+    via $x $bar_y 2 3 0.8 0.4
+    wire m3 1.0 [list $x $spine_y $x $bar_y]
+}
+
+# xcg over M2 to the neutralising capacitor
+set xcg_end [expr {$array_right + 0.2}]
+via $xcg_end $xcg_y 2 4 0.4 0.4
+set cn_bar_y [middle xcn bar y]
+set cn_bar_x [expr {[lindex [get xcn bar] 2] - 1.0}]
+set xcg_route_y [expr {max($xcg_y, [lindex [get xcn bar] 3] + 1.0)}]
+wire m4 0.8 [list $xcg_end $xcg_y $xcg_end $xcg_route_y $cn_bar_x $xcg_route_y $cn_bar_x $cn_bar_y]
+
+# BIAS GROUP
+# gate-bias replica of M1 on the CG gate
+lassign [get xm1 gate] vg1_x vg1_y
+mos xm1r $m1r [expr {$vg1_x - 2.5 - [mos_half_width $m1r]}] $vg1_y e
+wire m3 0.8 [list $vg1_x $vg1_y [get xm1r gate 0] $vg1_y]
+set vg1_top [middle xm1r drain y]
+via [get xm1r cx] $vg1_top 2 3 0.32 0.5
+wire m3 0.8 [list [get xm1r gate 0] $vg1_y [get xm1r gate 0] $vg1_top [get xm1r cx] $vg1_top]
+res xrr $rr [get xm1r cx] [expr {[get xm1r bottom] - 1.2 - [dict get $rr l] / 2.0 - 2.1}]
+set pad [res_via xrr top 2]
+wire m2 0.6 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] [middle xm1r source y]]
+
+# sink replica on the sink gate
+lassign [get xm3 gate] vg3_x vg3_y
+mos xm3d $m3d [expr {min([get xm1r west], [get xrr west]) - 2.5 - [mos_half_width $m3d]}] $vg3_y e
+wire m3 0.8 [list $vg3_x $vg3_y [get xm3d gate 0] $vg3_y]
+set vg3_top [middle xm3d drain y]
+via [get xm3d cx] $vg3_top 2 3 0.32 0.5
+wire m3 0.8 [list [get xm3d gate 0] $vg3_y [get xm3d gate 0] $vg3_top [get xm3d cx] $vg3_top]
+res xrdegd $rdegd [get xm3d cx] [expr {[get xm3d bottom] - 1.2 - [dict get $rdegd l] / 2.0 - 2.1}]
+set pad [res_via xrdegd top 2]
+wire m2 0.6 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] [middle xm3d source y]]
+
+# bypass capacitors: the CG gate's at the top, level with the loads, the sink gate's below it
+set column_right [expr {min([get xm3d west], [get xrdegd west]) - 3.0}]
+mim xcbyp1 $cbyp1 [expr {$column_right - 2.5 - [mim_half_width $cbyp1]}] \
+    [expr {[get xload north] - 1.6 - [mim_half_height $cbyp1]}]
+set c1_left [lindex [get xcbyp1 plate] 0]
+mim xcbyp3 $cbyp3 [expr {$c1_left + [mim_half_width $cbyp3]}] \
+    [expr {[lindex [get xcbyp1 plate] 1] - 3.0 - 1.6 - [mim_half_height $cbyp3]}]
+
+set vg1_end [expr {[lindex [get xcbyp1 bar] 2] - 1.0}]
+via $vg1_end $vg1_top 3 4 0.5 0.5
+wire m3 0.8 [list [get xm1r cx] $vg1_top $vg1_end $vg1_top]
+wire m4 0.8 [list $vg1_end $vg1_top $vg1_end [middle xcbyp1 bar y]]
+
+# gate feed from vdd, its upper pad level with the vdd bar of the loads
+res xrtop $rtop [get xm1r cx] [expr {$vdd_y - [dict get $rtop l] / 2.0 - 1.0}]
+set pad [res_via xrtop bottom 3]
+wire m3 0.8 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] $vg1_top]
+set pad [res_via xrtop top 2]
+wire m2 1.2 [list [lindex $pad 0] $vdd_y [expr {$array_left + 0.5}] $vdd_y]
+
+set vg3_end [expr {[lindex [get xcbyp3 bar] 2] - 1.0}]
+set vg3_bar [middle xcbyp3 bar y]
+via $vg3_end $vg3_bar 3 4 0.5 0.5
+set vg3_x [expr {[get xm3d west] - 1.0}]
+wire m3 0.8 [list [get xm3d cx] $vg3_top $vg3_x $vg3_top $vg3_x $vg3_bar $vg3_end $vg3_bar]
+pin ibias_sink m3 [expr {[get xm3d cx] - 1.0}] $vg3_top
+
+# VSS RAIL
+set rail_y [expr {min([lindex [get xcc plate] 1], [lindex [get xcbyp3 plate] 1], [get xrdeg south], [get xrr south], [get xrdegd south]) - 2.5}]
+set rail_left [expr {$c1_left - 1.0}]
+set rail_right [expr {max([lindex [get xcc plate] 2], [get xm2d east])}]
+rect m3 $rail_left [expr {$rail_y - 1.0}] $rail_right [expr {$rail_y + 1.0}]
+pin vss m3 [expr {$rail_left + 0.5}] $rail_y
+
+# capacitor bottom plates of the bypasses along their left edge
+rect m3 $rail_left $rail_y [expr {$c1_left + 1.0}] [lindex [get xcbyp1 plate] 3]
+
+# resistor ends
+foreach name {xrdeg xrr xrdegd} {
+    set pad [res_via $name bottom 3]
+    wire m3 1.0 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] $rail_y]
+}
+
+# transistor rings; the CS source and its diode reach the rail through the CG ring ties
+set vss_top [expr {max([get xm1 tap 3], [get xm2 tap 3])}]
+rect m2 $vss_left $rail_y $vss_right $vss_top
+via [expr {($vss_left + $vss_right) / 2.0}] $rail_y 2 3 [expr {$vss_right - $vss_left - 0.2}] 1.0
+foreach name {xm1r xm3d} {
+    set x [expr {[get $name tap 2] - 0.35}]
+    wire m2 0.7 [list $x [get $name tap 3] $x $rail_y]
+    via $x $rail_y 2 3 0.5 1.0
+}
+
+# PORTS
+pin rfin m3 $rfin_x $rfin_y
+
+# OUTPUT
+select top cell
+file mkdir [file dirname $gds_file]
+gds write $gds_file
+quit -noprompt
