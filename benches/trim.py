@@ -44,10 +44,9 @@ def bit_levels(code, vdd):
     return [vdd if code >> bit & 1 else 0.0 for bit in range(6)]
 
 
-def deck(env):
-    vdd = float(env["SIGNOFF_VDD"])
-    lines = [
-        "* popbalun trim search",
+def amplifier_lines(env, title):
+    return [
+        f"* {title}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'design' / 'popbalun.spice'}",
@@ -66,6 +65,12 @@ def deck(env):
         "cloadp outp 0 1p",
         "cloadn outn 0 1p",
         "",
+    ]
+
+
+def deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = amplifier_lines(env, "popbalun trim search") + [
         "* OFFSET RUN COPY",
         "xoffset_bias vdd offset_vbn offset_vbn offset_vbp 0 0 0 0 offset_ibias offset_ibias_cmp vdd 0 bias",
         "xoffset_detbias offset_ibias offset_pbias vdd 0 detector_bias",

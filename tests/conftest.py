@@ -10,9 +10,10 @@ CASES = Path(__file__).parent / "cases"
 
 @pytest.fixture
 def ngspice(tmp_path):
-    """Run a deck in batch mode and return the path of its raw file."""
+    """Run a deck in batch mode and return the path of its raw file, which a deck with its own
+    control section need not write (raw=False)."""
 
-    def run(deck, name="deck", ascii=False, settings=()):
+    def run(deck, name="deck", ascii=False, settings=(), raw_file=True):
         executable = shutil.which("ngspice")
         assert executable, "ngspice is not on PATH"
         (tmp_path / ".spiceinit").write_text("\n".join(["set num_threads=1", *settings]) + "\n")
@@ -22,10 +23,10 @@ def ngspice(tmp_path):
         environment.pop("SPICE_ASCIIRAWFILE", None)
         if ascii:
             environment["SPICE_ASCIIRAWFILE"] = "1"
-        result = subprocess.run([executable, "-b", "-r", raw.name, f"{name}.sp"], cwd=tmp_path, env=environment,
-                                capture_output=True, text=True, timeout=120)
+        command = [executable, "-b", "-r", raw.name, f"{name}.sp"] if raw_file else [executable, "-b", f"{name}.sp"]
+        result = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=120)
         log = result.stdout + result.stderr
-        assert result.returncode == 0 and raw.is_file(), log
+        assert result.returncode == 0 and (raw.is_file() or not raw_file), log
         assert "error" not in log.lower(), log
         return raw
 

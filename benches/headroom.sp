@@ -1,0 +1,69 @@
+popbalun headroom with the -20 dBm tone, codes 0 and 63
+* Each margin is the least drain-source voltage during 30 tone periods, after the couplings settle,
+* less the device's Vdsat at its operating point. Device paths are the schematic's, so this bench
+* runs on the schematic only.
+.include ../design/popbalun.spice
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vclock clk_pad 0 0
+vstrobe strobe 0 0
+
+* CODE
+.param code=0
+vcode0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vcode5 code5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+
+* TONE
+* -20 dBm available from 50 ohm at 300 MHz, through the 100 pF block and the pad
+vtone tone_source 0 sin(0 63.2m 300meg)
+rtone tone_source port 50
+cblock port rfin 100p
+cpad rfin 0 200f
+
+xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe decision vdd 0 popbalun_analog
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+save outn outp rfin vdd xdut.xcg xdut.xcore.xcg.source3 xdut.xcs
+foreach code 0 63
+  alterparam code = $code
+  reset
+  op
+  let vdsat = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_m1 = "$&vdsat"
+  let vdsat = @m.xdut.xcore.xcg.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_m3 = "$&vdsat"
+  let vdsat = @m.xdut.xcore.xcs.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_m2 = "$&vdsat"
+  let vdsat = @m.xdut.xbufp.xmf.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_follower_p = "$&vdsat"
+  let vdsat = @m.xdut.xbufn.xmf.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_follower_n = "$&vdsat"
+  let vdsat = @m.xdut.xbufp.xms.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_sink_p = "$&vdsat"
+  let vdsat = @m.xdut.xbufn.xms.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_sink_n = "$&vdsat"
+  tran 20p 200n 0 20p
+  let margin = v(xdut.xcg) - v(rfin) - $vdsat_m1
+  meas tran margin_m1_code$code min margin from=100n to=200n
+  let margin = v(rfin) - v(xdut.xcore.xcg.source3) - $vdsat_m3
+  meas tran margin_m3_code$code min margin from=100n to=200n
+  let margin = v(xdut.xcs) - $vdsat_m2
+  meas tran margin_m2_code$code min margin from=100n to=200n
+  let margin = v(vdd) - v(outp) - $vdsat_follower_p
+  meas tran margin_follower_p_code$code min margin from=100n to=200n
+  let margin = v(vdd) - v(outn) - $vdsat_follower_n
+  meas tran margin_follower_n_code$code min margin from=100n to=200n
+  let margin = v(outp) - $vdsat_sink_p
+  meas tran margin_sink_p_code$code min margin from=100n to=200n
+  let margin = v(outn) - $vdsat_sink_n
+  meas tran margin_sink_n_code$code min margin from=100n to=200n
+end
+.endc
+.end

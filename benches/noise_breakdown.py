@@ -1,0 +1,86 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trim  # noqa: E402
+from popbalun import read_raw, search  # noqa: E402
+from popbalun.breakdown import noise_contributions, noise_terms  # noqa: E402
+from popbalun.search import CODES  # noqa: E402
+
+# Source paths as the schematic names them; an extracted core falls into "other".
+GROUPS = {
+    "cs_device": ["xdut.xcore.xcs.xm2"],
+    "cg_device": ["xdut.xcore.xcg.xm1"],
+    "sink": ["xdut.xcore.xcg.xm3", "xdut.xcore.xcg.xrdeg"],
+    "loads": ["xdut.xcore.xcg.xr1*", "xdut.xcore.xcs.xr2*"],
+    "rb": ["xdut.xcore.xcs.xrb"],
+    "cs_bias": ["xdut.xcore.xcs.*", "xdut.xdac.*", "xdut.xbias.xocs"],
+    "cg_bias": ["xdut.xcore.xcg.*"],
+    "buffers": ["xdut.xbufp.*", "xdut.xbufn.*", "xdut.xbias.xobuf*"],
+    "bias": ["xdut.xbias.*"],
+    "detectors": ["xdut.xdet*", "xdut.xaverage.*", "xdut.xcmp.*"],
+}
+
+
+def run(folder, name, lines):
+    (folder / f"{name}.sp").write_text("\n".join(lines + [".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "error" in log.lower():
+        sys.exit(f"noise_breakdown: ngspice failed, see {folder / name}.log")
+
+
+def code_lines(code, vdd):
+    return [f"alter vcode{bit} dc = {level}" for bit, level in enumerate(trim.bit_levels(code, vdd))]
+
+
+def main():
+    env = trim.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    temperature = float(env["SIGNOFF_TEMP"]) + 273.15
+    amplifier = trim.amplifier_lines(env, "popbalun noise breakdown")
+
+    # CODE THE SEARCH REACHES
+    # without comparator offset, from the 300 MHz amplitudes as in trim
+    (folder / "tone.raw").unlink(missing_ok=True)
+    sweep = amplifier + [".control", "set filetype=binary", "set appendwrite"]
+    for code in range(CODES):
+        sweep += code_lines(code, vdd) + [f"ac lin 1 {trim.TONE} {trim.TONE}", "write tone.raw v(outp) v(outn)"]
+    run(folder, "sweep", sweep)
+    plots = read_raw(folder / "tone.raw")
+    if len(plots) != CODES:
+        sys.exit(f"noise_breakdown: tone.raw holds {len(plots)} plots, not {CODES}")
+    amplitude_p = np.array([abs(plot.value_at("v(outp)", trim.TONE)) for plot in plots])
+    amplitude_n = np.array([abs(plot.value_at("v(outn)", trim.TONE)) for plot in plots])
+    code = search(amplitude_p, amplitude_n).code
+
+    # CONTRIBUTIONS AT THAT CODE
+    noise = amplifier + [".control", *code_lines(code, vdd),
+                         f"noise v(outp,outn) vsource lin 1 {trim.GAIN_FREQUENCY} {trim.GAIN_FREQUENCY} 1",
+                         "print all > contributions.txt"]
+    run(folder, "noise", noise)
+    contributions = noise_contributions((folder / "contributions.txt").read_text())
+    terms = noise_terms(contributions, "rsource", temperature, GROUPS)
+
+    print(f"code = {code}")
+    for name, value in terms.items():
+        print(f"term_{name} = {value:.5f}")
+    print(f"nf_db = {10 * np.log10(1 + sum(terms.values())):.4f}")
+
+    # LARGEST SINGLE SOURCES
+    reference = contributions["rsource"] * 290 / temperature
+    ranked = sorted(((value / reference, path) for path, value in contributions.items() if path != "rsource"), reverse=True)
+    for value, path in ranked[:12]:
+        print(f"# {value:.4f} {path}")
+
+
+if __name__ == "__main__":
+    main()
