@@ -41,6 +41,21 @@ def code_lines(code, vdd):
     return [f"alter vcode{bit} dc = {level}" for bit, level in enumerate(trim.bit_levels(code, vdd))]
 
 
+def small_signal_amplitudes(env, folder):
+    """outp and outn at 300 MHz over the 64 codes from .ac, as trim takes them."""
+    vdd = float(env["SIGNOFF_VDD"])
+    (folder / "ac_tone.raw").unlink(missing_ok=True)
+    sweep = trim.amplifier_lines(env, "popbalun small-signal sweep") + [".control", "set filetype=binary", "set appendwrite"]
+    for code in range(CODES):
+        sweep += code_lines(code, vdd) + [f"ac lin 1 {trim.TONE} {trim.TONE}", "write ac_tone.raw v(outp) v(outn)"]
+    run(folder, "sweep", sweep)
+    plots = read_raw(folder / "ac_tone.raw")
+    if len(plots) != CODES:
+        sys.exit(f"noise_breakdown: ac_tone.raw holds {len(plots)} plots, not {CODES}")
+    return (np.array([abs(plot.value_at("v(outp)", trim.TONE)) for plot in plots]),
+            np.array([abs(plot.value_at("v(outn)", trim.TONE)) for plot in plots]))
+
+
 def main():
     env = trim.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -50,17 +65,7 @@ def main():
 
     # CODE THE SEARCH REACHES
     # without comparator offset, from the 300 MHz amplitudes as in trim
-    (folder / "tone.raw").unlink(missing_ok=True)
-    sweep = amplifier + [".control", "set filetype=binary", "set appendwrite"]
-    for code in range(CODES):
-        sweep += code_lines(code, vdd) + [f"ac lin 1 {trim.TONE} {trim.TONE}", "write tone.raw v(outp) v(outn)"]
-    run(folder, "sweep", sweep)
-    plots = read_raw(folder / "tone.raw")
-    if len(plots) != CODES:
-        sys.exit(f"noise_breakdown: tone.raw holds {len(plots)} plots, not {CODES}")
-    amplitude_p = np.array([abs(plot.value_at("v(outp)", trim.TONE)) for plot in plots])
-    amplitude_n = np.array([abs(plot.value_at("v(outn)", trim.TONE)) for plot in plots])
-    code = search(amplitude_p, amplitude_n).code
+    code = search(*small_signal_amplitudes(env, folder)).code
 
     # CONTRIBUTIONS AT THAT CODE
     noise = amplifier + [".control", *code_lines(code, vdd),

@@ -25,6 +25,7 @@ RUNS = [
     ("bias_loop", "bias_loop", CROSSINGS, 0, ["gain_db"]),
     ("headroom", "headroom", ["ss_hot", "ss_cold", "ss_hot_passives_low"], 0, None),
     ("noise_breakdown", "noise_breakdown", LOCKED + CROSSINGS, 0, None),
+    ("tone_balance", "tone_balance", LOCKED, 0, None),
 ]
 TITLES = {
     "trim": "Trim search, nominal",
@@ -35,6 +36,7 @@ TITLES = {
     "bias_loop": "Bias loop gain",
     "headroom": "Headroom with the -20 dBm tone",
     "noise_breakdown": "Noise factor terms at the reached code",
+    "tone_balance": "Search on the small-signal and on the large-signal 300 MHz amplitudes",
 }
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
 FIGURE = re.compile(r"(\w+)=([^,]+)(?:, |$)")
