@@ -384,27 +384,27 @@ set xcg_route_y [expr {max($xcg_y, [lindex [get xcn bar] 3] + 1.0)}]
 wire m4 0.8 [list $xcg_end $xcg_y $xcg_end $xcg_route_y $cn_bar_x $xcg_route_y $cn_bar_x $cn_bar_y]
 
 # BIAS GROUP
+# A diode-connected replica at x, level with the gate it biases, over its source resistor; returns the
+# height of its drain strap.
+proc replica {name device resistor resistor_params x gate_x gate_y} {
+    mos $name $device $x $gate_y e
+    wire m3 0.8 [list $gate_x $gate_y [get $name gate 0] $gate_y]
+    set top [middle $name drain y]
+    via [get $name cx] $top 2 3 0.32 0.5
+    wire m3 0.8 [list [get $name gate 0] $gate_y [get $name gate 0] $top [get $name cx] $top]
+    res $resistor $resistor_params [get $name cx] [expr {[get $name bottom] - 1.2 - [dict get $resistor_params l] / 2.0 - 2.1}]
+    set pad [res_via $resistor top 2]
+    wire m2 0.6 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] [middle $name source y]]
+    return $top
+}
+
 # gate-bias replica of M1 on the CG gate
 lassign [get xm1 gate] vg1_x vg1_y
-mos xm1r $m1r [expr {$vg1_x - 2.5 - [mos_half_width $m1r]}] $vg1_y e
-wire m3 0.8 [list $vg1_x $vg1_y [get xm1r gate 0] $vg1_y]
-set vg1_top [middle xm1r drain y]
-via [get xm1r cx] $vg1_top 2 3 0.32 0.5
-wire m3 0.8 [list [get xm1r gate 0] $vg1_y [get xm1r gate 0] $vg1_top [get xm1r cx] $vg1_top]
-res xrr $rr [get xm1r cx] [expr {[get xm1r bottom] - 1.2 - [dict get $rr l] / 2.0 - 2.1}]
-set pad [res_via xrr top 2]
-wire m2 0.6 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] [middle xm1r source y]]
+set vg1_top [replica xm1r $m1r xrr $rr [expr {$vg1_x - 2.5 - [mos_half_width $m1r]}] $vg1_x $vg1_y]
 
 # sink replica on the sink gate
 lassign [get xm3 gate] vg3_x vg3_y
-mos xm3d $m3d [expr {min([get xm1r west], [get xrr west]) - 2.5 - [mos_half_width $m3d]}] $vg3_y e
-wire m3 0.8 [list $vg3_x $vg3_y [get xm3d gate 0] $vg3_y]
-set vg3_top [middle xm3d drain y]
-via [get xm3d cx] $vg3_top 2 3 0.32 0.5
-wire m3 0.8 [list [get xm3d gate 0] $vg3_y [get xm3d gate 0] $vg3_top [get xm3d cx] $vg3_top]
-res xrdegd $rdegd [get xm3d cx] [expr {[get xm3d bottom] - 1.2 - [dict get $rdegd l] / 2.0 - 2.1}]
-set pad [res_via xrdegd top 2]
-wire m2 0.6 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] [middle xm3d source y]]
+set vg3_top [replica xm3d $m3d xrdegd $rdegd [expr {min([get xm1r west], [get xrr west]) - 2.5 - [mos_half_width $m3d]}] $vg3_x $vg3_y]
 
 # bypass capacitors: the CG gate's at the top, level with the loads, the sink gate's below it
 set column_right [expr {min([get xm3d west], [get xrdegd west]) - 3.0}]
