@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation. Each finding below has its
 failing case, the fix taken into the plan, and the test or run that covers it, with the result of that
-run where the typical corner can show it. Runs are on the schematic. R12 and R13 come from a second review
-of the plan.
+run where the typical corner can show it. R1 to R11 were first run on the schematic; R12 and R13 come
+from a second review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,10 @@ of the plan.
      - high
      - A configuration of kind analog for lna_core with DRC, LVS and extraction, and every acceptance
        bench on the extracted core, failing when it is missing. IIP3 stays on the schematic.
-     - Not built yet: the drawn core and the extracted netlist in the benches are on the pending list.
+     - lna_core is drawn (layout/lna_core.tcl) and passes DRC, LVS and its gain row in
+       signoff/lna_core.toml. signoff/popbalun.toml gives lna_core its layout, so every bench of
+       popbalun simulates the capacitance extraction, IIP3 included, which is the stricter case for
+       that stretch row. On the extracted core S11 is -8.37 dB at ss_hot.
    * - R13
      - With en tied to vdd as the supply rises, nothing resets the search, so a random code can be
        frozen with done high.
@@ -123,3 +126,77 @@ of the plan.
      - en must be held low until vdd is within its range, as the port table states. The datasheet
        will state it too.
      - The start-up bench ramps the supply with en low. A power-on reset is not built.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by reading its netlists and benches and by its sign-off run at the four
+corners. The findings continue from R14. The results are from the sign-off run on the extracted core
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R14
+     - The trim range was lopsided and saturated: from code 32 the CS amplitude moved -28% at code 0 and
+       +7.7% at code 63 at tt, +4.4% at ff_cold, where the balance sat at code 3 and a step went the
+       wrong way.
+     - high
+     - M2 at L = 0.18 um, whose gain follows its current, and a DAC from 0.06 to 1.91 times the current
+       at code 32. At L = 0.18 um the shift between the bias diode's drain voltage and M2's is small
+       enough that no drain-matched replica was needed.
+     - Locked rows trim_span_low and trim_span_high and the project row trim_steps_rise: -85% and
+       +22.4% at worst (ff_cold), smallest step +0.37%. Balance codes 20 to 38 at the four corners.
+   * - R15
+     - The detector and comparator offset sigma was 4.1 mV at tt and 3.9 mV over the 30 ss_hot samples,
+       against near 2.5 mV.
+     - medium
+     - See the design notes under Detectors and comparator.
+     - Locked row offset_sigma.
+   * - R16
+     - S11 was -8.75 dB at ss_hot on the schematic, and the coupling capacitor's bottom plate would add
+       capacitance at rfin once drawn.
+     - high
+     - The schematic carried 60 fF at rfin until the layout landed. The drawn core adds 92 fF from rfin
+       to ground, 40 fF to xcg and 24 fF to the sink's source. Of the bottom plate's share, 42 fF goes
+       to the substrate and 461 fF is fringe to g2, which lies in parallel with Cc. Moving the 42 fF to
+       g2 in the extracted netlist changed S11 by 0.02 dB and the noise figure by 0.01 dB at ss_hot, so
+       the bottom plate stays on rfin.
+     - s11 on the extracted core: -8.37 dB at ss_hot.
+   * - R17
+     - The noise figure was 5.53 dB at ss_hot against 5 dB.
+     - high
+     - Attempts 2 and 3, each after a breakdown by device, in the design notes under Noise figure at
+       ss_hot. The trim span of R14 costs noise, because the CS term falls with M2's ro.
+     - nf_1ghz: 5.69 dB at ss_hot on the extracted core, pending with three recorded attempts.
+   * - R18
+     - trim's emulation and the start-up reached codes 3 to 5 apart.
+     - medium
+     - Both codes are reported, and a record searches on the large-signal fundamentals at -20 dBm and
+       -40 dBm beside trim's small-signal search.
+     - Start-up and trim codes: 29 and 31 at tt, 35 and 38 at ss_hot, 27 and 30 at ss_cold, 19 and 20
+       at ff_cold. At tt the -40 dBm search reaches trim's code 30 and the -20 dBm search code 28, so
+       two codes come from the paths' compression; trim's code leaves 0.15 dB in the -20 dBm
+       fundamentals (in Corners and crossings).
+   * - R19
+     - The kit's generator cuts a MIM larger than 30 by 30 um, and a buffer comment put the bottom
+       plate on the wrong side.
+     - high
+     - Every MIM is written as units of 29 um or less, as drawn. The buffer netlist now puts the bottom
+       plates on the follower's gate, as its comment says.
+     - LVS of the drawn core, and trim at every corner on the extracted core.
+   * - R20
+     - The CG gate-bias output had 26 mV over its Vdsat at ss_hot and the sink 44 mV, and with ss, 85 C,
+       1.62 V and low resistors the gate-bias output was in triode.
+     - medium
+     - The CG gate replica is fed from vdd through 3.5 kohm, so no mirror output sits within 0.2 V of
+       vdd. The sink is degenerated by 230 ohm and is 180 um at L = 0.35 um.
+     - The headroom run (in Corners and crossings) at ss_hot, ss_cold and that crossing, with the tone, codes 0
+       and 63.
+
