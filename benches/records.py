@@ -38,29 +38,42 @@ TITLES = {
     "noise_breakdown": "Noise factor terms at the reached code",
     "tone_balance": "Search on the small-signal and on the large-signal 300 MHz amplitudes",
 }
-SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
+SUMMARY = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
 FIGURE = re.compile(r"(\w+)=([^,]+)(?:, |$)")
+FINISHED = "Not a sign-off."
 
 
-def run(label, bench, corners, samples, cores):
-    command = ["signoff", "sim", CONFIG, bench, "-j", str(cores), "--corner", ",".join(corners),
-               "--samples", str(samples), "--out", f"build/records/{label}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (OUTPUT / f"{label}.log").write_text(text)
+def command_of(label, bench, corners, samples, cores):
+    return ["signoff", "sim", CONFIG, bench, "-j", str(cores), "--corner", ",".join(corners),
+            "--samples", str(samples), "--out", f"build/records/{label}"]
+
+
+def parse(bench, corners, samples, text, command, exit_code):
+    # A mismatch run prints one line a corner with each figure's range and sigma over the samples.
     figures, rows, problems = {}, [], []
     for line in text.splitlines():
         match = SUMMARY.match(line)
-        if match and match.group(1) == bench and match.group(2) in corners:
-            figures[match.group(2)] = dict(FIGURE.findall(match.group(3)))
+        if match and match.group(1) == bench and match.group(2) in corners and bool(match.group(3)) == bool(samples):
+            figures[match.group(2)] = dict(FIGURE.findall(match.group(4)))
         elif line.startswith("row "):
             rows.append(line[len("row "):])
     for corner in corners:
         if corner not in figures:
             problems.append(f"{bench} printed no figures at {corner}")
-    if result.returncode not in (0, 1):
-        problems.append(f"{bench}: signoff sim exited with {result.returncode}")
-    return {"command": " ".join(command), "figures": figures, "rows": rows, "problems": problems}
+    if exit_code not in (None, 0, 1):
+        problems.append(f"{bench}: signoff sim exited with {exit_code}")
+    if not any(line.startswith(FINISHED) for line in text.splitlines()):
+        problems.append(f"{bench}: signoff sim did not finish")
+    return {"command": " ".join(command), "exit_code": exit_code, "figures": figures, "rows": rows,
+            "problems": problems}
+
+
+def run(label, bench, corners, samples, cores):
+    command = command_of(label, bench, corners, samples, cores)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (OUTPUT / f"{label}.log").write_text(text)
+    return parse(bench, corners, samples, text, command, result.returncode)
 
 
 def table(header, body):
@@ -80,6 +93,10 @@ def write_document(results):
         "schematic. Each section gives the command that made it. A figure a run did not print is shown as",
         "a dash and listed under Problems.",
         "",
+        "lna_core's schematic carries none of the drawn core's capacitance, which the sign-off runs simulate.",
+        "At ss_hot the extracted core reads S11 near 0.7 dB higher than the schematic does here, and its gain",
+        "near 0.9 dB lower, so the S11 and gain columns below are optimistic by about that much.",
+        "",
         "The crossings are ff_hot (ff, 1.62 V, 85 C, res and cap low), ss_hot_passives_low (ss, 1.62 V,",
         "85 C, res and cap low) and ff_cold_passives_high (ff, 1.98 V, -40 C, res and cap high).",
         "",
@@ -91,7 +108,7 @@ def write_document(results):
         names = shown or sorted({name for figures in result["figures"].values() for name in figures})
         body = [[corner] + [result["figures"].get(corner, {}).get(name, "-") for name in names] for corner in corners]
         if samples:
-            lines += [f"Figures of the nominal run at each corner; the {samples} samples are summarised by the rows below.", ""]
+            lines += [f"Each figure's range over the {samples} samples, with its sigma.", ""]
         if bench == "headroom":
             body = [[name] + [result["figures"].get(corner, {}).get(name, "-") for corner in corners] for name in names]
             lines += table(["margin (V)"] + corners, body)
@@ -104,12 +121,23 @@ def write_document(results):
     DOCUMENT.write_text("\n".join(lines))
 
 
+def from_log(label, bench, corners, samples, cores):
+    path = OUTPUT / f"{label}.log"
+    if not path.is_file():
+        sys.exit(f"records: {path} is missing; run the records first")
+    return parse(bench, corners, samples, path.read_text(), command_of(label, bench, corners, samples, cores), None)
+
+
 def main():
-    cores = int(sys.argv[1]) if len(sys.argv) > 1 else 8
+    # --from-logs rewrites the document from the logs of the last run, without simulating.
+    arguments = sys.argv[1:]
+    reuse = "--from-logs" in arguments
+    arguments = [argument for argument in arguments if argument != "--from-logs"]
+    cores = int(arguments[0]) if arguments else 8
     OUTPUT.mkdir(parents=True, exist_ok=True)
     results = {}
     for label, bench, corners, samples, _ in RUNS:
-        results[label] = run(label, bench, corners, samples, cores)
+        results[label] = (from_log if reuse else run)(label, bench, corners, samples, cores)
         print(f"records: {label} done, {len(results[label]['problems'])} problems", flush=True)
     (OUTPUT / "records.json").write_text(json.dumps(results, indent=1))
     write_document(results)

@@ -6,10 +6,11 @@
 xpremaster ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=16.58
 * same as xpremaster, 10 uA tail
 xpretail pretail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=16.58
-* 40 um2 for a pair offset near 0.75 mV, near weak inversion at 5 uA for gm/Id near 25
-xpreinp preoutn inp pretail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=44.64 ps=55.8
+* 80 um2 for a pair offset near 0.55 mV, in weak inversion at 5 uA for gm/Id near 25; 120 um2 left 3 mV of a
+* 20% amplitude step unsettled at the strobe, through its gate and Miller capacitance on the averages
+xpreinp preoutn inp pretail vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 * same as xpreinp
-xpreinn preoutp inn pretail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=44.64 ps=55.8
+xpreinn preoutp inn pretail vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 * 60 kohm, gain near 6 with 0.3 V of drop, wide for matching
 xloadp preoutp vdd vss sky130_fd_pr__res_high_po w=1.41 l=260
 * same as xloadp
