@@ -15,29 +15,37 @@ Every block is a hand-written ngspice subcircuit in `design/` on the kit's nfet_
 
 ## Results
 
-All figures below come from `signoff run signoff/popbalun.toml` on the schematic (no block is drawn yet), at the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C). The worst corner is named. The tables spec/table.md and spec/values.csv in build/signoff/popbalun/ hold every value of the latest run.
+All figures below come from `signoff run signoff/popbalun.toml` as `.ci/run` runs it on a clean clone, with lna_core extracted from its drawn layout (parasitic capacitance) and the other blocks simulated from their schematics, at the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low). The worst corner is named. The tables spec/table.md and spec/values.csv in build/signoff/popbalun/ hold every value of the latest run.
 
 | Figure | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Differential gain at 1 GHz, input node to the 1 pF loads | at least 14 dB | 18.6 dB | ss_hot | trim |
-| S11, 0.3 to 1.5 GHz | at most -8 dB | -8.7 dB | ss_hot | trim |
-| Noise figure at 1 GHz after calibration | at most 5 dB | 5.5 dB (unmet, pending) | ss_hot | trim |
-| Noise figure at 1 GHz after calibration, typical (stretch) | at most 3.5 dB | 4.4 dB | tt | trim |
-| Imbalance at 300 MHz after calibration | at most 0.8 dB | 0.12 dB | ss_cold | startup |
+| Differential gain at 1 GHz, input node to the 1 pF loads | at least 14 dB | 18.1 dB | ss_hot | trim |
+| S11, 0.3 to 1.5 GHz | at most -8 dB | -8.37 dB | ss_hot | trim |
+| Noise figure at 1 GHz after calibration | at most 5 dB | 5.69 dB (unmet, pending) | ss_hot | trim |
+| Noise figure at 1 GHz after calibration, typical (stretch) | at most 3.5 dB | 4.82 dB | tt | trim |
+| Noise figure at 1 GHz at code 32, before calibration | no limit | 3.67 to 5.79 dB | all | trim |
+| Imbalance at 300 MHz at code 32, before calibration | no limit | 0.09 to 1.59 dB | all | trim |
+| Imbalance at 300 MHz after calibration | at most 0.8 dB | 0.13 dB | ff_cold | startup |
 | Calibration time from enable | at most 2 us | 1.75 us | ss_hot | startup |
-| Differential gain at 300 MHz after calibration | at least 14 dB | 19.7 dB | ss_cold | startup |
-| Supply power | at most 40 mW | 16.5 mW | tt | startup |
+| Differential gain at 300 MHz after calibration | at least 14 dB | 20.1 dB | ss_cold | startup |
+| Supply power | at most 40 mW | 20.1 mW | tt | startup |
 | Mismatch yield, 30 samples | at least 28 of 30 | 30 of 30 | ss_hot | trim |
-| Edwards-Sinsky mu, codes 0, 32, 63 | at least 1 | 1.16 | ss_hot | stability |
-| Bias start-up | at most 500 ns | 363 ns | ss_cold | bias_start |
+| Detector and comparator offset sigma, 30 samples | at most 2.75 mV | 2.44 mV | ss_hot | trim |
+| CS amplitude from code 32 to code 0 | at most -20% | -85.0% | ss_cold | trim |
+| CS amplitude from code 32 to code 63 | at least +20% | +22.4% | ff_cold | trim |
+| Smallest CS amplitude step between codes (project row) | above zero | +0.37% | ff_cold | trim |
+| Edwards-Sinsky mu, codes 0, 32, 63 | at least 1 | 1.15 | ss_hot | stability |
+| Bias start-up | at most 500 ns | 348 ns | ss_cold | bias_start |
 | Bias loop gain | at most -3 dB | -6.2 dB | ff_cold | bias_loop |
-| IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | +0.3 dBm | tt | iip3 |
+| IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | +0.6 dBm | tt | iip3 |
+
+`signoff run signoff/lna_core.toml` judges the drawn core alone: DRC in KLayout and Magic and LVS pass, its area is 16432 um2, and its differential gain at 1 GHz into the buffers' input capacitance is at least 20 dB at its four corners. The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`, about 20 minutes on 8 cores).
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Set-up
 
-The machine needs ngspice 45 with Verilator for d_cosim, Python 3.11 and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The machine needs ngspice 45 with Verilator for d_cosim, Magic, Netgen and KLayout for the layout, Python 3.11 and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 On a fresh clone, this builds the search library and a Python environment, then runs the whole-circuit start-up at typical and prints the reached code, gain, imbalance, calibration time and power:
 
@@ -53,7 +61,7 @@ This builds the same environment and passes the tests of the measurement code:
 
 | Port | Direction | Description |
 |---|---|---|
-| rfin | input | 50 ohm RF input, 0.2 to 2 GHz. It sits near 0.6 V, so the source is AC-coupled off chip through at most 100 pF. |
+| rfin | input | 50 ohm RF input, 0.2 to 2 GHz. It sits between 0.58 V (ss_cold) and 0.85 V (ff_cold), 0.72 V at tt, so the source is AC-coupled off chip through at most 100 pF. |
 | outp, outn | output | differential output, each for a 1 pF mixer input. outp carries the CG path. |
 | clk | input | 10 MHz calibration clock, CMOS levels |
 | en | input | high enables the bias and starts the calibration. Low powers the IP down and resets the search (code 32). en must be held low until vdd is within its range, because the search has no power-on reset. |
@@ -65,9 +73,10 @@ This builds the same environment and passes the tests of the measurement code:
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit per block, and popbalun.spice, which wires them |
+| layout/ | the Magic Tcl script that draws lna_core (`make layout`), and its plot |
 | rtl/ | the search and its d_cosim wrapper |
 | benches/ | ngspice decks and Python bench scripts |
 | popbalun/ | Python measurement code: raw files, noise figure, tones, S-parameters, search emulation |
-| signoff/ | the limits, the configuration and the pending list |
+| signoff/ | the limits, the configurations of the whole IP and of the drawn core, and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, the corner records and the layout's plot |
