@@ -7,7 +7,7 @@ CONFIG := signoff/popbalun.toml
 # The benches' scripts run as python3 under signoff, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all startup test signoff records clean
+.PHONY: all startup test logic signoff records clean
 
 all: $(SAR_LIB) $(VENV)/done layout
 
@@ -33,6 +33,11 @@ startup: all
 
 test: $(VENV)/done
 	$(PYTHON) -m pytest -q
+
+# the search's Verilator bench and Icarus reset test, then the stock OpenROAD flow on it
+logic: $(VENV)/done
+	signoff sim $(CONFIG) logic --corner tt
+	signoff sim $(CONFIG) flow --corner tt
 
 signoff: all
 	signoff run $(CONFIG)

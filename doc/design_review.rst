@@ -22,8 +22,10 @@ from a second review of the plan.
      - Two clock cycles a bit. The trial is set at a rising edge, the comparator strobes at the
        falling edge of the second cycle, and the decision is registered 50 ns later. The kit's clock
        gate on the inverted clock stops the strobe at done with no runt pulse.
-     - d_cosim runs of the search with an emulated comparator answering 10 ns after its strobe reached
-       every balance point tried (0, 1, 31, 32, 41, 62, 63). The start-up bench at tt reached code 20
+     - The logic bench, whose comparator model answers 10 ns after its strobe, reaches the expected code
+       at every balance point from 0 to 63 with seven offsets of both signs (no failure). The latch
+       is left holding the wrong answer before each search, so a decision taken without its own strobe
+       shows. The planted fault that registers each decision before its strobe fails 554 checks. The start-up bench at tt reached code 20
        where trim's emulation from .ac amplitudes predicts 23. The start-up imbalance at code 20 is
        0.01 dB, while .ac gives 0.20 dB there, so the three codes are the difference between the
        small-signal and the -20 dBm fundamentals, not a logic fault. The one-LSB agreement that the
@@ -92,8 +94,10 @@ from a second review of the plan.
        synchronous reset never loads code 32.
      - medium
      - en resets the search asynchronously and its release is synchronised.
-     - d_cosim runs: an 80 ns low pulse on en during bit 3 restarted the search, and power-up without a
-       clock kept code 32 with done low. The logic's own bench and the Icarus reset test come later.
+     - The logic bench sends an 80 ns low pulse on en after every rising edge from the synchroniser's
+       first to the last bit's, and holds en high for 3 us with no clock. The search restarted from code
+       32 and reached the expected code each time, and without a clock it kept code 32 with done low.
+       The Icarus reset test leaves no output unknown.
    * - R10
      - The model's CS term left out alpha and Rb.
      - medium

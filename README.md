@@ -33,11 +33,23 @@ All figures below come from `signoff run signoff/popbalun.toml` on the schematic
 | Bias loop gain | at most -3 dB | -6.2 dB | ff_cold | bias_loop |
 | IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | +0.3 dBm | tt | iip3 |
 
+The search has its own rows, at one corner, from `make logic`:
+
+| Figure | Limit | Result | Bench |
+|---|---|---|---|
+| Failed checks of the Verilator bench (every balance point, offsets of both signs, short en pulses, no clock) | 0 | 0 | logic |
+| Outputs left unknown in the Icarus reset test | 0 | 0 | logic |
+| Router, antenna, KLayout DRC and electrical violations after the stock OpenROAD flow | 0 | 0 | flow |
+| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 9.99 ns | flow |
+| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.096 ns | flow |
+
+The flow stops at the stock DRC. Its own LVS target fails as installed and is not run, so the routed search has no LVS.
+
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Set-up
 
-The machine needs ngspice 45 with Verilator for d_cosim, Python 3.11 and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The machine needs ngspice 45 with Verilator for d_cosim, Icarus Verilog, Yosys and OpenROAD with its stock flow (ORFS) in `$FLOW_HOME`, Python 3.11 and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 On a fresh clone, this builds the search library and a Python environment, then runs the whole-circuit start-up at typical and prints the reached code, gain, imbalance, calibration time and power:
 
@@ -66,6 +78,7 @@ This builds the same environment and passes the tests of the measurement code:
 |---|---|
 | design/ | one SPICE subcircuit per block, and popbalun.spice, which wires them |
 | rtl/ | the search and its d_cosim wrapper |
+| flow/ | the stock OpenROAD flow's configuration and SDC for the search, and the script that runs it |
 | benches/ | ngspice decks and Python bench scripts |
 | popbalun/ | Python measurement code: raw files, noise figure, tones, S-parameters, search emulation |
 | signoff/ | the limits, the configuration and the pending list |
