@@ -41,11 +41,23 @@ All figures below come from `signoff run signoff/popbalun.toml` as `.ci/run` run
 
 `signoff run signoff/lna_core.toml` judges the drawn core alone: DRC in KLayout and Magic and LVS pass, its area is 16432 um2, and its differential gain at 1 GHz into the buffers' input capacitance is at least 20 dB at its four corners. The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`, about 20 minutes on 8 cores).
 
+The search has its own rows, at one corner, from `make logic`:
+
+| Figure | Limit | Result | Bench |
+|---|---|---|---|
+| Failed checks of the Verilator bench (every balance point, offsets of both signs, short en pulses, no clock) | 0 | 0 | logic |
+| Outputs left unknown in the Icarus reset test | 0 | 0 | logic |
+| Router, antenna, KLayout DRC and electrical violations after the stock OpenROAD flow | 0 | 0 | flow |
+| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 9.99 ns | flow |
+| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.096 ns | flow |
+
+The flow stops at the stock DRC. Its own LVS target fails as installed and is not run, so the routed search has no LVS.
+
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Set-up
 
-The machine needs ngspice 45 with Verilator for d_cosim, Magic, Netgen and KLayout for the layout, Python 3.11 and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The machine needs ngspice 45 with Verilator for d_cosim, Icarus Verilog, Yosys and OpenROAD with its stock flow (ORFS) in `$FLOW_HOME`, Magic, Netgen and KLayout for the layout, Python 3.11 and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 On a fresh clone, this builds the search library and a Python environment, then runs the whole-circuit start-up at typical and prints the reached code, gain, imbalance, calibration time and power:
 
@@ -75,6 +87,7 @@ This builds the same environment and passes the tests of the measurement code:
 | design/ | one SPICE subcircuit per block, and popbalun.spice, which wires them |
 | layout/ | the Magic Tcl script that draws lna_core (`make layout`), and its plot |
 | rtl/ | the search and its d_cosim wrapper |
+| flow/ | the stock OpenROAD flow's configuration and SDC for the search, and the script that runs it |
 | benches/ | ngspice decks and Python bench scripts |
 | popbalun/ | Python measurement code: raw files, noise figure, tones, S-parameters, search emulation |
 | signoff/ | the limits, the configurations of the whole IP and of the drawn core, and the pending list |
