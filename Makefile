@@ -7,7 +7,7 @@ CONFIG := signoff/popbalun.toml
 # The benches' scripts run as python3 under signoff, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all startup test signoff records clean
+.PHONY: all startup test signoff records plots clean
 
 all: $(SAR_LIB) $(VENV)/done layout
 
@@ -42,6 +42,34 @@ signoff: all
 # crossings, headroom, noise breakdown and the cold mismatch runs, outside CI; writes doc/corners.rst
 records: all
 	python3 benches/records.py
+
+# PLOTS
+# the datasheet's figures, from runs of benches/plots.toml on the extracted core, one bench and corner at a time
+PLOT_RUNS := build/check/plots
+PLOT_INPUTS := benches/plots.toml $(wildcard design/*.spice) $(SAR_SRC) layout/lna_core.tcl
+PLOTS := doc/gain_s11.png doc/noise_figure.png doc/trim_characteristic.png doc/startup.png
+
+plots: $(PLOTS)
+
+$(PLOT_RUNS)/response-%.done: benches/response.py benches/trim.py $(PLOT_INPUTS) | all
+	python3 benches/plotting.py response $*
+	touch $@
+
+$(PLOT_RUNS)/startup-%.done: benches/startup.sp benches/startup.py $(PLOT_INPUTS) | all
+	python3 benches/plotting.py startup $*
+	touch $@
+
+doc/gain_s11.png: benches/plot_gain_s11.py $(PLOT_RUNS)/response-tt.done $(PLOT_RUNS)/response-ss_hot.done
+	python3 benches/plot_gain_s11.py $@
+
+doc/noise_figure.png: benches/plot_noise_figure.py $(PLOT_RUNS)/response-tt.done $(PLOT_RUNS)/response-ss_hot.done
+	python3 benches/plot_noise_figure.py $@
+
+doc/trim_characteristic.png: benches/plot_trim.py $(PLOT_RUNS)/response-tt.done
+	python3 benches/plot_trim.py $@
+
+doc/startup.png: benches/plot_startup.py $(PLOT_RUNS)/startup-tt.done
+	python3 benches/plot_startup.py $@
 
 clean:
 	rm -rf build

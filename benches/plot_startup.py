@@ -1,0 +1,65 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import plotting  # noqa: E402
+from popbalun import read_plot  # noqa: E402
+
+CORNER = "tt"
+
+
+def main():
+    if len(sys.argv) != 2:
+        plotting.fail("usage: plot_startup.py OUTPUT.png")
+    figures = plotting.figures("startup", CORNER)
+    label, _, vdd = plotting.CORNERS[CORNER]
+    plot = read_plot(plotting.run_folder("startup", CORNER) / "startup.raw", "transient")
+    time = plot.scale.real * 1e6
+
+    bits = [plot.vector(f"v(xdut.code{bit})").real > vdd / 2 for bit in range(6)]
+    code = sum(bit.astype(int) << index for index, bit in enumerate(bits))
+    if code[-1] != figures["code"]:
+        plotting.fail(f"the final code in the raw file is {code[-1]}, the run printed {figures['code']:.0f}")
+    done = plot.vector("v(done)").real
+    enable = plot.vector("v(en)").real
+    done_time = time[np.flatnonzero(done > vdd / 2)[0]]
+
+    figure, (logic_axes, code_axes, output_axes) = plt.subplots(
+        3, 1, sharex=True, figsize=(6.4, 6.4), gridspec_kw={"height_ratios": [1, 1.4, 2]})
+    logic_axes.plot(time, enable, color="0.4", label="en")
+    logic_axes.plot(time, done, color="k", label="done")
+    logic_axes.set_ylabel("V")
+    logic_axes.legend(fontsize=8, loc="center right")
+
+    code_axes.step(time, code, where="post", color="tab:green")
+    code_axes.set_ylabel("code")
+    code_axes.set_ylim(0, 63)
+    code_axes.set_yticks([0, 16, 32, 48, 63])
+    code_axes.annotate(f"code {figures['code']:.0f}", (time[-1], figures["code"]), xytext=(-50, 8),
+                       textcoords="offset points", fontsize=8)
+
+    output_axes.plot(time, plot.vector("v(outp)").real, color="tab:blue", linewidth=0.3, label="outp")
+    output_axes.plot(time, plot.vector("v(outn)").real, color="tab:red", linewidth=0.3, label="outn")
+    output_axes.set_ylabel("output (V)")
+    output_axes.set_xlabel("time (us)")
+    output_axes.set_xlim(time[0], time[-1])
+    output_axes.legend(fontsize=8, loc="upper left")
+
+    for axes in (logic_axes, code_axes, output_axes):
+        axes.axvline(done_time, color="0.6", linestyle="--", linewidth=0.8)
+        axes.grid(True, color="0.9")
+    logic_axes.set_title(f"{label}: done {figures['cal_time_us']:.2f} us after en, "
+                         f"{figures['imbalance_db']:.2f} dB imbalance", fontsize=9)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    plotting.save(figure, sys.argv[1])
+
+
+if __name__ == "__main__":
+    main()

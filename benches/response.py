@@ -1,0 +1,89 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trim  # noqa: E402
+from popbalun import noise_figure_from_spectra, read_plot, s11_db, worst_s11_db  # noqa: E402
+from popbalun.raw import point_index  # noqa: E402
+
+RESPONSE = (0.1e9, 3e9)
+NOISE = (0.2e9, 2e9)
+STEP = 10e6  # a linear grid, because ngspice's dec grid misses 1 GHz between these ends
+
+
+def points(band):
+    return round((band[1] - band[0]) / STEP) + 1
+
+
+def sweep_deck(env, code):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = trim.amplifier_lines(env, "popbalun response at the reached code")
+    lines += [".control", "set filetype=binary"]
+    lines += [f"alter vcode{bit} dc = {level}" for bit, level in enumerate(trim.bit_levels(code, vdd))]
+    lines += [
+        f"ac lin {points(RESPONSE)} {RESPONSE[0]} {RESPONSE[1]}",
+        "write response.raw v(outp) v(outn) v(rfin) v(port) v(source)",
+        f"noise v(outp,outn) vsource lin {points(NOISE)} {NOISE[0]} {NOISE[1]}",
+        # noise leaves its integrated plot current, so the spectra are written from noise1
+        "setplot noise1",
+        "write response_noise.raw onoise_spectrum inoise_spectrum",
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def run_sweep(folder, text):
+    (folder / "response.sp").write_text(text)
+    for name in ["response.raw", "response_noise.raw"]:
+        (folder / name).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "response.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "response.log").write_text(log)
+    if result.returncode != 0 or "error" in log.lower():
+        sys.exit(f"response: ngspice failed, see {folder / 'response.log'}")
+
+
+def sweep_figures(folder, temperature):
+    response = read_plot(folder / "response.raw", "ac")
+    noise = read_plot(folder / "response_noise.raw", "noise spectral")
+    frequency = response.scale.real
+    output = response.vector("v(outp)") - response.vector("v(outn)")
+    gain_db = 20 * np.log10(np.abs(output) / np.abs(response.vector("v(rfin)")))
+    reflection_db = s11_db(response.vector("v(source)"), response.vector("v(port)"))
+    index = point_index(frequency, trim.GAIN_FREQUENCY)
+    return {
+        "sweep_gain_1ghz_db": gain_db[index],
+        "sweep_gain_peak_db": float(np.max(gain_db)),
+        "sweep_s11_band_db": worst_s11_db(frequency, response.vector("v(source)"), response.vector("v(port)"),
+                                          *trim.BAND),
+        "sweep_s11_1ghz_db": reflection_db[index],
+        "sweep_nf_1ghz_db": noise_figure_from_spectra(noise.value_at("onoise_spectrum", trim.GAIN_FREQUENCY),
+                                                      noise.value_at("inoise_spectrum", trim.GAIN_FREQUENCY),
+                                                      trim.SOURCE_RESISTANCE, temperature),
+    }
+
+
+def main():
+    env = trim.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    temperature = float(env["SIGNOFF_TEMP"]) + 273.15
+
+    # trim's own search first, so the sweeps sit at the code it reaches
+    offset = trim.offset_from_log(trim.run_ngspice(folder, trim.deck(env)))
+    searched = trim.figures(folder, temperature, offset)
+    run_sweep(folder, sweep_deck(env, searched["code"]))
+
+    results = {name: searched[name] for name in ["code", "gain_db", "s11_db", "nf_db", "imbalance_db", "offset_mv"]}
+    results.update(sweep_figures(folder, temperature))
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
