@@ -13,6 +13,7 @@ import plotting  # noqa: E402
 from popbalun import read_plot  # noqa: E402
 
 CORNER = "tt"
+ZOOM = 10e-3  # us
 
 
 def main():
@@ -31,8 +32,13 @@ def main():
     enable = plot.vector("v(en)").real
     done_time = time[np.flatnonzero(done > vdd / 2)[0]]
 
-    figure, (logic_axes, code_axes, output_axes) = plt.subplots(
-        3, 1, sharex=True, figsize=(6.4, 6.4), gridspec_kw={"height_ratios": [1, 1.4, 2]})
+    figure, (logic_axes, code_axes, output_axes, zoom_axes) = plt.subplots(
+        4, 1, figsize=(6.4, 7.6), gridspec_kw={"height_ratios": [1, 1.4, 2, 1.4]})
+    logic_axes.sharex(output_axes)
+    code_axes.sharex(output_axes)
+    logic_axes.tick_params(labelbottom=False)
+    code_axes.tick_params(labelbottom=False)
+
     logic_axes.plot(time, enable, color="0.4", label="en")
     logic_axes.plot(time, done, color="k", label="done")
     logic_axes.set_ylabel("V")
@@ -45,12 +51,25 @@ def main():
     code_axes.annotate(f"code {figures['code']:.0f}", (time[-1], figures["code"]), xytext=(-50, 8),
                        textcoords="offset points", fontsize=8)
 
-    output_axes.plot(time, plot.vector("v(outp)").real, color="tab:blue", linewidth=0.3, label="outp")
-    output_axes.plot(time, plot.vector("v(outn)").real, color="tab:red", linewidth=0.3, label="outn")
+    outp = plot.vector("v(outp)").real
+    outn = plot.vector("v(outn)").real
+    output_axes.plot(time, outn, color="tab:red", linewidth=0.3, label="outn")
+    output_axes.plot(time, outp, color="tab:blue", linewidth=0.3, alpha=0.6, label="outp")
     output_axes.set_ylabel("output (V)")
     output_axes.set_xlabel("time (us)")
     output_axes.set_xlim(time[0], time[-1])
-    output_axes.legend(fontsize=8, loc="upper left")
+    legend = output_axes.legend(fontsize=8, loc="upper right")
+    for line in legend.get_lines():
+        line.set_linewidth(1.5)
+
+    # last 10 ns, where both outputs carry the tone at equal amplitude
+    window = time >= time[-1] - ZOOM
+    zoom_axes.plot(1e3 * (time[window] - time[-1]), outn[window], color="tab:red", linewidth=0.8)
+    zoom_axes.plot(1e3 * (time[window] - time[-1]), outp[window], color="tab:blue", linewidth=0.8)
+    zoom_axes.set_xlabel("time before the end of the record (ns)")
+    zoom_axes.set_ylabel("output (V)")
+    zoom_axes.set_xlim(-1e3 * ZOOM, 0)
+    zoom_axes.grid(True, color="0.9")
 
     for axes in (logic_axes, code_axes, output_axes):
         axes.axvline(done_time, color="0.6", linestyle="--", linewidth=0.8)

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
-from popbalun import noise_figure_from_spectra, read_plot, s11_db, worst_s11_db  # noqa: E402
+from popbalun import noise_figure_from_spectra, read_plot, worst_s11_db  # noqa: E402
 from popbalun.raw import point_index  # noqa: E402
 
 RESPONSE = (0.1e9, 3e9)
@@ -55,17 +55,28 @@ def sweep_figures(folder, temperature):
     frequency = response.scale.real
     output = response.vector("v(outp)") - response.vector("v(outn)")
     gain_db = 20 * np.log10(np.abs(output) / np.abs(response.vector("v(rfin)")))
-    reflection_db = s11_db(response.vector("v(source)"), response.vector("v(port)"))
-    index = point_index(frequency, trim.GAIN_FREQUENCY)
+    source, port = response.vector("v(source)"), response.vector("v(port)")
+    noise_figure = np.array([noise_figure_from_spectra(output_noise, input_noise, trim.SOURCE_RESISTANCE, temperature)
+                             for output_noise, input_noise in zip(noise.vector("onoise_spectrum").real,
+                                                                  noise.vector("inoise_spectrum").real)])
+
+    # -3 dB point from the gain at the low end of the sweep, interpolated on the grid
+    below = np.flatnonzero(gain_db < gain_db[0] - 3)
+    if below.size == 0 or below[0] == 0:
+        sys.exit("response: the gain does not fall by 3 dB inside the sweep")
+    upper = below[0]
+    corner = np.interp(gain_db[0] - 3, gain_db[[upper, upper - 1]], frequency[[upper, upper - 1]])
+
     return {
-        "sweep_gain_1ghz_db": gain_db[index],
-        "sweep_gain_peak_db": float(np.max(gain_db)),
-        "sweep_s11_band_db": worst_s11_db(frequency, response.vector("v(source)"), response.vector("v(port)"),
-                                          *trim.BAND),
-        "sweep_s11_1ghz_db": reflection_db[index],
-        "sweep_nf_1ghz_db": noise_figure_from_spectra(noise.value_at("onoise_spectrum", trim.GAIN_FREQUENCY),
-                                                      noise.value_at("inoise_spectrum", trim.GAIN_FREQUENCY),
-                                                      trim.SOURCE_RESISTANCE, temperature),
+        "sweep_gain_1ghz_db": gain_db[point_index(frequency, trim.GAIN_FREQUENCY)],
+        "sweep_gain_low_db": gain_db[point_index(frequency, NOISE[0])],
+        "sweep_gain_high_db": gain_db[point_index(frequency, NOISE[1])],
+        "sweep_bandwidth_ghz": corner / 1e9,
+        "sweep_s11_band_db": worst_s11_db(frequency, source, port, *trim.BAND),
+        "sweep_s11_wide_db": worst_s11_db(frequency, source, port, *NOISE),
+        "sweep_nf_1ghz_db": noise_figure[point_index(noise.scale.real, trim.GAIN_FREQUENCY)],
+        "sweep_nf_least_db": float(np.min(noise_figure)),
+        "sweep_nf_greatest_db": float(np.max(noise_figure)),
     }
 
 

@@ -53,9 +53,6 @@ vdd, vss   supply     1.62 to 1.98 V
 Operation
 ---------
 
-en must be held low until vdd is within its range, because the search has no power-on reset. With en
-tied to vdd while the supply rises, the search can freeze a random code and assert done.
-
 After en rises, the bias starts from en itself and the search counts rising edges of clk:
 
 =====================  ================================================================================
@@ -69,10 +66,19 @@ Rising edges after en  Action
 17                     done is asserted, the code is frozen and the comparator's clock is gated off
 =====================  ================================================================================
 
-Each bit takes two clock cycles, so the detectors have 150 ns to settle. done is asserted 1.75 us after
-en with a 10 MHz clock. The search needs the 300 MHz tone at rfin until done. Without a tone it decides
+Each bit takes two clock cycles, so the detectors have 150 ns to settle. In the start-up testbench, where en rises
+50 ns before a rising edge of the 10 MHz clock, done rose 1.75 us after en at every corner. Another phase
+of en against the clock moves that time within one clock period. The search needs the 300 MHz tone at rfin until done. Without a tone it decides
 on offsets alone and the frozen code is meaningless. Without a clock the code stays at 32 and done stays
 low.
+
+Power-up
+~~~~~~~~
+
+en must be held low until vdd is within its range, because the search has no power-on reset. With en
+tied to vdd while the supply rises, the search can freeze a random code and assert done. done is not
+valid while vdd ramps (it reached 0.46 V during the 100 ns ramp of the start-up testbench at tt), so it
+should be read only while en is high.
 
 Operating conditions
 --------------------
@@ -102,96 +108,123 @@ ff_cold   ff       1.98      -40          low
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run ``signoff run signoff/popbalun.toml`` on main at commit
-81d3307. In that run lna_core is extracted from its layout with parasitic capacitance, and every other
-block is simulated from its schematic. Min and max are over the four corners, with the corner that gave
-each in parentheses, and the typical figure is at tt. Noise figure is referred to a 290 K source at every
-corner. ngspice has no periodic noise analysis, so the noise figures are estimates from .noise at a
-static code with the comparator's clock stopped, as it is after done.
+The figures come from two kinds of run, named in each table's Run column:
 
-Amplifier at the code that the search reaches (trim testbench, .ac and .noise on the 64 codes):
+- sign-off, extracted: the sign-off run ``signoff run signoff/popbalun.toml`` on main at commit 81d3307;
+- plots, extracted: the runs of ``benches/plots.toml`` behind ``make plots`` (section Plots).
 
-===============================================  =================  =======  =================  ===========  ========
-Parameter                                        Min                Typ      Max                Limit        Status
-===============================================  =================  =======  =================  ===========  ========
-reached code                                     20 (ff_cold)       31       38 (ss_hot)        8 to 56      within
-differential gain at 1 GHz, rfin to the loads    18.06 (ss_hot)     18.84    19.37 (ff_cold)    >= 14 dB     met
-S11, worst from 0.3 to 1.5 GHz (dB)              -9.54 (ff_cold)    -9.18    -8.37 (ss_hot)     <= -8 dB     met
-noise figure at 1 GHz after trim (dB)            3.84 (ff_cold)     4.82     5.69 (ss_hot)      <= 5 dB      unmet
-noise figure at 1 GHz after trim, tt (dB)                           4.82                        <= 3.5 dB    unmet, stretch
-noise figure at 1 GHz before trim, code 32 (dB)  3.67 (ff_cold)     4.81     5.79 (ss_hot)      none
-imbalance at 300 MHz after trim, .ac (dB)        0.015 (ss_hot)     0.042    0.098 (ff_cold)    none
-imbalance at 300 MHz before trim, code 32 (dB)   0.089 (tt)         0.089    1.59 (ff_cold)     none
-CS amplitude change, code 32 to 0 (%)            -86.7 (ss_hot)     -86.6    -85.0 (ss_cold)    <= -20 %     met
-CS amplitude change, code 32 to 63 (%)           22.4 (ff_cold)     32.8     32.8 (ss_hot)      >= 20 %      met
-smallest rise of the CS amplitude per code (%)   0.37 (ff_cold)     0.57     0.57 (tt)          >= 0.01 %    met
-===============================================  =================  =======  =================  ===========  ========
+In both, lna_core is extracted from its layout with parasitic capacitance, and every other block is
+simulated from its schematic. No figure comes from the model. Min and max are over the four corners, with
+the corner that gave each in parentheses, and the typical figure is at tt.
+
+Noise figure is referred to a 290 K source at every corner. ngspice has no periodic noise analysis, so
+every noise figure is an estimate from .noise at a static code with the comparator's clock stopped, as
+it is after done.
+
+Amplifier at the code that the search reaches (trim testbench: .ac at 300 MHz on all 64 codes, the
+detector-and-comparator offset run and the search, then .ac and .noise at the reached code):
+
+==================================================  ===============  =====  ===============  =========  ==============  ===================
+Parameter                                           Min              Typ    Max              Limit      Status          Run
+==================================================  ===============  =====  ===============  =========  ==============  ===================
+reached code                                        20 (ff_cold)     31     38 (ss_hot)      8 to 56    within          sign-off, extracted
+differential gain at 1 GHz, rfin to the loads (dB)  18.06 (ss_hot)   18.84  19.37 (ff_cold)  >= 14 dB   met             sign-off, extracted
+S11, worst from 0.3 to 1.5 GHz (dB)                 -9.54 (ff_cold)  -9.18  -8.37 (ss_hot)   <= -8 dB   met             sign-off, extracted
+noise figure at 1 GHz after trim (dB)               3.84 (ff_cold)   4.82   5.69 (ss_hot)    <= 5 dB    unmet           sign-off, extracted
+noise figure at 1 GHz after trim, tt only (dB)                       4.82                    <= 3.5 dB  unmet, stretch  sign-off, extracted
+noise figure at 1 GHz before trim, code 32 (dB)     3.67 (ff_cold)   4.81   5.79 (ss_hot)    none                       sign-off, extracted
+imbalance at 300 MHz after trim, .ac (dB)           0.015 (ss_hot)   0.042  0.098 (ff_cold)  none                       sign-off, extracted
+imbalance at 300 MHz before trim, code 32 (dB)      0.089 (tt)       0.089  1.59 (ff_cold)   none                       sign-off, extracted
+CS amplitude change, code 32 to 0 (%)               -86.7 (ss_hot)   -86.6  -85.0 (ss_cold)  <= -20 %   met             sign-off, extracted
+CS amplitude change, code 32 to 63 (%)              22.4 (ff_cold)   32.8   32.8 (ss_hot)    >= 20 %    met             sign-off, extracted
+smallest rise of the CS amplitude per code (%)      0.37 (ff_cold)   0.57   0.57 (tt)        >= 0.01 %  met             sign-off, extracted
+==================================================  ===============  =====  ===============  =========  ==============  ===================
 
 The 8 to 56 range of the reached code is a design target that leaves trim range at both ends. It is
-not a locked row. The noise figure row is
-missed at ss_hot after three recorded attempts, as the design notes give under Noise figure at ss_hot. It
-stays printed as unmet. Note that the noise figure does not fall with the trim. Cancelling the CG
-noise at 1 GHz needs more CS gain than balancing the amplitudes at 300 MHz does, so at ff_cold the
-noise figure before trim (code 32) is lower than after.
+not a locked row. The noise figure row is missed at ss_hot after three recorded attempts, as the design
+notes give under Noise figure at ss_hot, and it stays printed as unmet.
 
-Whole circuit, start-up transient (supply and en edges, 10 MHz clock and the tone, search through
+Note that the search sets balance, not the lowest noise figure. Cancelling the CG noise at 1 GHz needs
+more CS gain than balancing the amplitudes at 300 MHz does. At ss_hot the search raises the code to 38
+and the noise figure falls by 0.10 dB, while at ff_cold it lowers the code to 20 and the noise figure
+rises by 0.17 dB.
+
+Across the band at the reached code (response testbench, tt and ss_hot only, on a 10 MHz grid):
+
+==============================================  =====  ======  ================================  ================
+Parameter                                       tt     ss_hot  Row of the specification          Run
+==============================================  =====  ======  ================================  ================
+differential gain at 0.2 GHz (dB)               21.04  20.97                                     plots, extracted
+differential gain at 2 GHz (dB)                 14.84  13.35                                     plots, extracted
+-3 dB frequency from the gain at 0.1 GHz (GHz)  1.19   1.00                                      plots, extracted
+S11, worst from 0.2 to 2 GHz (dB)               -7.70  -6.97   none, its band is 0.3 to 1.5 GHz  plots, extracted
+noise figure, least from 0.2 to 2 GHz (dB)      4.77   5.56    none, its point is 1 GHz          plots, extracted
+noise figure, greatest from 0.2 to 2 GHz (dB)   5.54   6.72    none, its point is 1 GHz          plots, extracted
+==============================================  =====  ======  ================================  ================
+
+The specification holds gain and noise figure at 1 GHz and S11 from 0.3 to 1.5 GHz only. Toward 2 GHz
+the gain falls below 14 dB at ss_hot, and S11 rises above -8 dB at both corners.
+
+Whole circuit, start-up transient (supply and en edges, the 10 MHz clock and the tone, the search through
 d_cosim; amplitudes are the 300 MHz fundamentals after done):
 
-===============================================  =================  =======  =================  ===========  ========
-Parameter                                        Min                Typ      Max                Limit        Status
-===============================================  =================  =======  =================  ===========  ========
-reached code                                     19 (ff_cold)       29       35 (ss_hot)
-imbalance at 300 MHz after calibration (dB)      0.015 (ss_hot)     0.048    0.127 (ff_cold)    <= 0.8 dB    met
-calibration time from en (us)                    1.7504 (ff_cold)   1.7505   1.7507 (ss_hot)    <= 2 us      met
-differential gain at 300 MHz after calibration   20.13 (ss_cold)    20.60    20.60 (tt)         >= 14 dB     met
-supply power after calibration (mW)              13.5 (ss_cold)     20.1     23.3 (ff_cold)     <= 40 mW     met at tt
-===============================================  =================  =======  =================  ===========  ========
+===================================================  ================  ======  ===============  ==============  ======  ===================
+Parameter                                            Min               Typ     Max              Limit           Status  Run
+===================================================  ================  ======  ===============  ==============  ======  ===================
+reached code                                         19 (ff_cold)      29      35 (ss_hot)                              sign-off, extracted
+imbalance at 300 MHz after calibration (dB)          0.015 (ss_hot)    0.048   0.127 (ff_cold)  <= 0.8 dB       met     sign-off, extracted
+calibration time from en (us)                        1.7504 (ff_cold)  1.7505  1.7507 (ss_hot)  <= 2 us         met     sign-off, extracted
+differential gain at 300 MHz after calibration (dB)  20.13 (ss_cold)   20.60   20.60 (tt)       >= 14 dB        met     sign-off, extracted
+supply power after calibration (mW)                  13.5 (ss_cold)    20.1    23.3 (ff_cold)   <= 40 mW at tt  met     sign-off, extracted
+===================================================  ================  ======  ===============  ==============  ======  ===================
 
 The power limit is set at typical only. The start-up's codes lie 1 to 3 below trim's, because trim
-searches on small-signal amplitudes and the start-up on the -20 dBm tone, which the CS path compresses
-slightly more than the CG path.
+searches on small-signal amplitudes and the start-up on the -20 dBm tone, at which the ratio of the two
+paths' gains differs from the small-signal ratio by about 0.2 dB (design notes, Trim against start-up
+code).
 
-Mismatch, 30 fixed-seed samples at ss_hot (trim testbench, each sample's 64-code sweep, its own
-detector-and-comparator offset run and the search):
+Mismatch, 30 fixed-seed samples at ss_hot (trim testbench: each sample's own 64-code sweep, offset run
+and search):
 
-====================================================  ==================  ===============  ========
-Parameter                                             Result              Limit            Status
-====================================================  ==================  ===============  ========
-samples within the gain and 0.8 dB imbalance rows     30 of 30            at least 28      met
-detector-and-comparator offset, sigma                 2.44 mV             <= 2.75 mV       met
-imbalance at 300 MHz after the search                 0.004 to 0.247 dB
-reached code                                          34 to 41
-differential gain at 1 GHz                            17.67 to 18.36 dB
-noise figure at 1 GHz after the search                5.63 to 5.78 dB
-imbalance at 300 MHz before the search, code 32       0.43 to 0.97 dB
-====================================================  ==================  ===============  ========
+=================================================  =================  ===========  ======  ===================
+Parameter                                          Result             Limit        Status  Run
+=================================================  =================  ===========  ======  ===================
+samples within the gain and 0.8 dB imbalance rows  30 of 30           at least 28  met     sign-off, extracted
+detector-and-comparator offset, sigma              2.44 mV            <= 2.75 mV   met     sign-off, extracted
+imbalance at 300 MHz after the search              0.004 to 0.247 dB                       sign-off, extracted
+imbalance at 300 MHz before the search, code 32    0.43 to 0.97 dB                         sign-off, extracted
+reached code                                       34 to 41                                sign-off, extracted
+differential gain at 1 GHz                         17.67 to 18.36 dB                       sign-off, extracted
+noise figure at 1 GHz after the search             5.63 to 5.78 dB                         sign-off, extracted
+noise figure at 1 GHz before the search, code 32   5.70 to 5.89 dB                         sign-off, extracted
+=================================================  =================  ===========  ======  ===================
 
 Stability, bias and linearity (mu is the least from 10 MHz to 10 GHz, and the IIP3 testbench sends two
 tones of -30 dBm at 1 and 1.01 GHz):
 
-===============================================  =================  =======  =================  ===========  ==============
-Parameter                                        Min                Typ      Max                Limit        Status
-===============================================  =================  =======  =================  ===========  ==============
-Edwards-Sinsky mu, codes 0, 32 and 63            1.150 (ss_hot)     1.168    1.216 (ff_cold)    >= 1         met
-bias start-up from en (ns)                       229 (ff_cold)      274      348 (ss_cold)      <= 500 ns    met
-loop gain of the bias's positive feedback (dB)   -6.40 (ss_hot)     -6.28    -6.22 (ff_cold)    <= -3 dB     met
-IIP3 at 1 GHz, code 32, tt (dBm)                                    +0.6                        >= -8 dBm    met, stretch
-===============================================  =================  =======  =================  ===========  ==============
+==============================================  ==============  =====  ===============  =========  ============  ===================
+Parameter                                       Min             Typ    Max              Limit      Status        Run
+==============================================  ==============  =====  ===============  =========  ============  ===================
+Edwards-Sinsky mu, codes 0, 32 and 63           1.150 (ss_hot)  1.168  1.216 (ff_cold)  >= 1       met           sign-off, extracted
+bias start-up from en (ns)                      229 (ff_cold)   274    348 (ss_cold)    <= 500 ns  met           sign-off, extracted
+loop gain of the bias's positive feedback (dB)  -6.40 (ss_hot)  -6.28  -6.22 (ff_cold)  <= -3 dB   met           sign-off, extracted
+IIP3 at 1 GHz, code 32, tt only (dBm)                           +0.6                    >= -8 dBm  met, stretch  sign-off, extracted
+==============================================  ==============  =====  ===============  =========  ============  ===================
 
 Open rows
 ---------
 
 These rows of the specification are not met yet and stand in the project's pending list:
 
-========================================================  ====================  ===================================
+========================================================  ====================  ====================================
 Row                                                       Figure                Reason
-========================================================  ====================  ===================================
-noise figure at 1 GHz after calibration, at most 5 dB     5.69 dB at ss_hot     out of reach after three attempts
+========================================================  ====================  ====================================
+noise figure at 1 GHz after calibration, at most 5 dB     5.69 dB at ss_hot     missed after three recorded attempts
 model's noise figure within 0.5 dB of the transistors'    not measured          the model is not built yet
 logic's self-checking bench, no failed check              not measured          the bench is not built yet
 logic's reset test in Icarus, no unknown output           not measured          the test is not built yet
 routed logic without violations, setup and hold slack     not measured          the flow script is not written yet
-========================================================  ====================  ===================================
+========================================================  ====================  ====================================
 
 **Model records, not included yet.** The records of the Python model of errors and noise are not in
 this datasheet: noise figure against imbalance, imbalance after the search over mismatch draws, and
@@ -205,7 +238,11 @@ The plots are made by ``make plots`` from the runs of ``benches/plots.toml``, wh
 extracted from its layout, as the sign-off does, and every other block from its schematic. Each run is
 one testbench at one corner: ``signoff sim benches/plots.toml response --corner tt`` and
 ``--corner ss_hot`` (trim's search, then .ac and .noise sweeps at the code it reaches), and
-``signoff sim benches/plots.toml startup --corner tt``.
+``signoff sim benches/plots.toml startup --corner tt``. Each run's folder is under build/check/plots.
+
+The plot runs repeat the sign-off's figures. The response runs reach codes 31 and 38 at tt and ss_hot,
+as the sign-off's trim does, with the same gain, S11 and noise figure at 1 GHz, and the startup run at tt
+reaches code 29 with the same imbalance (0.048 dB) and calibration time.
 
 .. figure:: gain_s11.png
    :width: 80%
@@ -230,4 +267,6 @@ one testbench at one corner: ``signoff sim benches/plots.toml response --corner 
    :width: 80%
 
    Start-up at tt: en, done, the code and both outputs, from the whole-circuit transient with the search
-   in d_cosim. Run: startup testbench of benches/plots.toml at tt, extracted core.
+   in d_cosim, and the last 10 ns of both outputs. The code reads 48 for less than 50 ps at 1.05 us,
+   between bit 4 rising and bit 5 falling. done rises to 0.46 V while vdd ramps, before en. Run: startup
+   testbench of benches/plots.toml at tt, extracted core.
