@@ -30,7 +30,10 @@ def main():
         plotting.fail(f"the final code in the raw file is {code[-1]}, the run printed {figures['code']:.0f}")
     done = plot.vector("v(done)").real
     enable = plot.vector("v(en)").real
-    done_time = time[np.flatnonzero(done > vdd / 2)[0]]
+    high = np.flatnonzero(done > vdd / 2)
+    if high.size == 0:
+        plotting.fail("done never rises in the raw file")
+    done_time = time[high[0]]
 
     figure, (logic_axes, code_axes, output_axes, zoom_axes) = plt.subplots(
         4, 1, figsize=(6.4, 7.6), gridspec_kw={"height_ratios": [1, 1.4, 2, 1.4]})

@@ -1,3 +1,4 @@
+import io
 import re
 import subprocess
 import sys
@@ -73,12 +74,12 @@ def agree(figures, swept, searched, tolerance, what):
 
 
 def save(figure, path):
-    path = Path(path)
     figure.text(0.99, 0.005, RUN_NOTE, ha="right", va="bottom", fontsize=7, color="0.4")
-    figure.savefig(path, dpi=100)
-    size = path.stat().st_size
-    if size > LARGEST_PNG:
-        fail(f"{path} is {size} bytes, over {LARGEST_PNG}")
+    image = io.BytesIO()
+    figure.savefig(image, format="png", dpi=100)
+    if image.tell() > LARGEST_PNG:
+        fail(f"{path} would be {image.tell()} bytes, over {LARGEST_PNG}")
+    Path(path).write_bytes(image.getvalue())
 
 
 if __name__ == "__main__":

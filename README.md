@@ -49,6 +49,8 @@ This builds the same environment and passes the tests of the measurement code:
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
 
+`make plots` runs the plot testbenches of benches/plots.toml on the extracted core, one testbench and corner at a time, and redraws the plots of the datasheet in doc/. It takes about 10 minutes.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -70,4 +72,4 @@ This builds the same environment and passes the tests of the measurement code:
 | popbalun/ | Python measurement code: raw files, noise figure, tones, S-parameters, search emulation |
 | signoff/ | the limits, the configuration and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review and design notes |
+| doc/ | datasheet and its plots, design review and design notes |
