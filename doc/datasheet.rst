@@ -66,11 +66,11 @@ Rising edges after en  Action
 17                     done is asserted, the code is frozen and the comparator's clock is gated off
 =====================  ================================================================================
 
-Each bit takes two clock cycles, so the detectors have 150 ns to settle. In the start-up testbench, where en rises
-50 ns before a rising edge of the 10 MHz clock, done rose 1.75 us after en at every corner. Another phase
-of en against the clock moves that time within one clock period. The search needs the 300 MHz tone at rfin until done. Without a tone it decides
-on offsets alone and the frozen code is meaningless. Without a clock the code stays at 32 and done stays
-low.
+Each bit takes two clock cycles, so the detectors have 150 ns to settle. In the start-up testbench,
+where en rises 50 ns before a rising edge of the 10 MHz clock, done rose 1.75 us after en at every
+corner. Another phase of en against the clock moves that time within one clock period. The search needs
+the 300 MHz tone at rfin until done. Without a tone it decides on offsets alone and the frozen code is
+meaningless. Without a clock the code stays at 32 and done stays low.
 
 Power-up
 ~~~~~~~~

@@ -124,7 +124,7 @@ from a second review of the plan.
        frozen with done high.
      - medium
      - en must be held low until vdd is within its range, as the port table states. The datasheet
-       will state it too.
+       states it under Power-up.
      - The start-up bench ramps the supply with en low. A power-on reset is not built.
 
 Review of the first circuit
