@@ -65,13 +65,13 @@ def sweep_figures(folder, temperature):
     if below.size == 0 or below[0] == 0:
         sys.exit("response: the gain does not fall by 3 dB inside the sweep")
     upper = below[0]
-    corner = np.interp(gain_db[0] - 3, gain_db[[upper, upper - 1]], frequency[[upper, upper - 1]])
+    bandwidth = np.interp(gain_db[0] - 3, gain_db[[upper, upper - 1]], frequency[[upper, upper - 1]])
 
     return {
         "sweep_gain_1ghz_db": gain_db[point_index(frequency, trim.GAIN_FREQUENCY)],
         "sweep_gain_low_db": gain_db[point_index(frequency, NOISE[0])],
         "sweep_gain_high_db": gain_db[point_index(frequency, NOISE[1])],
-        "sweep_bandwidth_ghz": corner / 1e9,
+        "sweep_bandwidth_ghz": bandwidth / 1e9,
         "sweep_s11_band_db": worst_s11_db(frequency, source, port, *trim.BAND),
         "sweep_s11_wide_db": worst_s11_db(frequency, source, port, *NOISE),
         "sweep_nf_1ghz_db": noise_figure[point_index(noise.scale.real, trim.GAIN_FREQUENCY)],
