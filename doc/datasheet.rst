@@ -118,8 +118,9 @@ simulated from its schematic. No figure comes from the model. Min and max are ov
 the corner that gave each in parentheses, and the typical figure is at tt.
 
 Noise figure is referred to a 290 K source at every corner. ngspice has no periodic noise analysis, so
-every noise figure is an estimate from .noise at a static code with the comparator's clock stopped, as
-it is after done.
+every noise figure is an estimate from .noise at a static code with clk held low. After done the
+comparator is no longer strobed, but the clock buffer keeps switching, and its share is not in these
+figures.
 
 Amplifier at the code that the search reaches (trim testbench: .ac at 300 MHz on all 64 codes, the
 detector-and-comparator offset run and the search, then .ac and .noise at the reached code):
