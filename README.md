@@ -69,6 +69,8 @@ This builds the same environment and passes the tests of the measurement code:
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
 
+`make plots` runs the plot testbenches of benches/plots.toml on the extracted core, one testbench and corner at a time, and redraws the plots of the datasheet in doc/. It takes about 10 minutes.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -92,4 +94,4 @@ This builds the same environment and passes the tests of the measurement code:
 | popbalun/ | Python measurement code: raw files, noise figure, tones, S-parameters, search emulation |
 | signoff/ | the limits, the configurations of the whole IP and of the drawn core, and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review, design notes, the corner records and the layout's plot |
+| doc/ | datasheet and its plots, design review, design notes and the corner records |
