@@ -7,7 +7,7 @@ CONFIG := signoff/popbalun.toml
 # The benches' scripts run as python3 under signoff, so the project's environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all startup test signoff records clean
+.PHONY: all startup test signoff records records-model clean
 
 all: $(SAR_LIB) $(VENV)/done layout
 
@@ -42,6 +42,19 @@ signoff: all
 # crossings, headroom, noise breakdown and the cold mismatch runs, outside CI; writes doc/corners.rst
 records: all
 	python3 benches/records.py
+
+# noise figure against imbalance over the 64 codes, the search over 1000 mismatch draws and noise figure
+# from 0.2 to 2 GHz, all from the noise model; writes doc/model_records.rst
+MODEL_CORNERS := tt ss_hot
+records-model: all
+	mkdir -p build/records
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim benches/records.toml model_codes -j 1 --corner $$corner --samples 0 --out build/records/codes_$$corner && \
+		signoff sim benches/records.toml model_band -j 1 --corner $$corner --samples 0 --out build/records/band_$$corner && \
+		signoff sim benches/records.toml model -j 1 --corner $$corner --samples 30 --out build/records/mismatch_$$corner \
+			> build/records/mismatch_$$corner.log 2>&1 || { tail -5 build/records/mismatch_$$corner.log; exit 1; }; \
+	done
+	python3 benches/model_records.py document $(MODEL_CORNERS)
 
 clean:
 	rm -rf build

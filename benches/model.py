@@ -11,6 +11,7 @@ import noise_breakdown  # noqa: E402
 import trim  # noqa: E402
 from popbalun import MeasurementError, noise_figure_from_spectra, search  # noqa: E402
 from popbalun import model  # noqa: E402
+from popbalun.search import MID_CODE  # noqa: E402
 
 FREQUENCY = trim.GAIN_FREQUENCY
 VALUE = "model_value"
@@ -187,13 +188,13 @@ def blocks(env, folder, bias, frequencies):
 
 
 def parameters(bias, block, index, temperature, vdd):
-    kt = 4 * model.BOLTZMANN * temperature
+    four_kt = 4 * model.BOLTZMANN * temperature
     try:
         figures = {
             "gm1": block["gm1"], "gmb1": block["gmb1"], "gds1": block["gds1"],
-            "gamma1": block[f"m1_noise_{index}"] / (kt * block["gm1"]),
+            "gamma1": block[f"m1_noise_{index}"] / (four_kt * block["gm1"]),
             "gm2": block["gm2"], "gds2": block["gds2"],
-            "gamma2": block[f"m2_noise_{index}"] / (kt * block["gm2"]),
+            "gamma2": block[f"m2_noise_{index}"] / (four_kt * block["gm2"]),
             "alpha": bias[f"alpha_{index}"],
             "r1": (vdd - bias["v_xcg"]) / block["current_load1"],
             "r2": (vdd - bias["v_xcs"]) / block["current_load2"],
@@ -217,8 +218,11 @@ def parameters(bias, block, index, temperature, vdd):
 
 
 def reached_code(env, folder):
-    # the search on the 300 MHz .ac amplitudes, as the noise breakdown takes it
-    return search(*noise_breakdown.small_signal_amplitudes(env, folder)).code
+    """Code, 300 MHz amplitudes at outp and outn, and the search's result, from the .ac sweep of the 64 codes.
+    The search runs without comparator offset, as the noise breakdown takes it."""
+    amplitude_p, amplitude_n = noise_breakdown.small_signal_amplitudes(env, folder)
+    result = search(amplitude_p, amplitude_n)
+    return result.code, amplitude_p, amplitude_n
 
 
 def evaluate(env, folder, code, frequencies):
@@ -246,7 +250,7 @@ def evaluate(env, folder, code, frequencies):
 def main():
     env = trim.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    code = reached_code(env, folder)
+    code, amplitude_p, amplitude_n = reached_code(env, folder)
     p, nf_model, nf_transistor = evaluate(env, folder, code, [FREQUENCY])[0]
 
     figures = {
@@ -255,6 +259,7 @@ def main():
         "nf_model_db": nf_model,
         "nf_transistor_db": nf_transistor,
         "path_mismatch_db": model.imbalance_db(p),
+        "ratio_mid_db": 20 * math.log10(amplitude_p[MID_CODE] / amplitude_n[MID_CODE]),
         "cs_term_classic": model.cs_term_classic(p),
     }
     figures.update({f"term_{name}": value for name, value in model.noise_terms(p).items()})

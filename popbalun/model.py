@@ -74,7 +74,7 @@ def gains(p):
 def noise_terms(p):
     """Noise-factor terms at the differential output for a 290 K source."""
     g = gains(p)
-    kt = 4 * BOLTZMANN * p.temperature
+    four_kt = 4 * BOLTZMANN * p.temperature
     source = 4 * BOLTZMANN * REFERENCE_TEMPERATURE * SOURCE_RESISTANCE * g.source_transfer ** 2
     outside = 1 / SOURCE_RESISTANCE + p.sink_conductance
     total = outside + g.cg / p.r1
@@ -85,13 +85,13 @@ def noise_terms(p):
     def cg_transfer(cs_gain):
         return (cs_gain - p.r1 * outside) / (drain_ratio * total)
 
-    cg_noise = kt * p.gamma1 * p.gm1
+    cg_noise = four_kt * p.gamma1 * p.gm1
     cg_balanced = cg_noise * cg_transfer(g.cg) ** 2 / source
     cg_actual = cg_noise * cg_transfer(g.cs) ** 2 / source
 
     # CS channel and CS load into R2 || ro2
     r2_effective = 1 / (1 / p.r2 + p.gds2)
-    cs_device = kt * p.gamma2 * p.gm2 * r2_effective ** 2 / source
+    cs_device = four_kt * p.gamma2 * p.gm2 * r2_effective ** 2 / source
     load2 = p.load2_noise * r2_effective ** 2 / source
 
     # CG load into xcg, a little of it through rfin to xcs
