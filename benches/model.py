@@ -243,6 +243,8 @@ def evaluate(env, folder, code, frequencies):
                                                     trim.SOURCE_RESISTANCE, temperature)
         except KeyError as error:
             fail(f"the amplifier run printed no {error.args[0]}")
+        except MeasurementError as error:
+            fail(f"the amplifier's noise run: {error}")
         results.append((p, model.noise_figure_db(p), transistors))
     return results
 

@@ -152,3 +152,16 @@ def test_bench_reads_its_values_and_fails_on_a_garbled_line():
     for garbled in ["model_value gm1 1.8e-0x", "model_value gm1", "model_value gm1 nan"]:
         with pytest.raises(SystemExit):
             bench.values_from_log(garbled, "blocks")
+
+
+def test_bench_needs_every_device_of_the_core(tmp_path):
+    bench = load_bench()
+    schematic = Path(__file__).resolve().parent.parent / "design" / "lna_core.spice"
+    devices = bench.device_lines(schematic)
+    assert devices["xm2"].startswith("sky130_fd_pr__nfet_01v8 w=")
+    assert devices["xrb"].startswith("sky130_fd_pr__res_high_po ")
+
+    damaged = tmp_path / "lna_core.spice"
+    damaged.write_text("\n".join(line for line in schematic.read_text().splitlines() if not line.startswith("xrb ")))
+    with pytest.raises(SystemExit, match="no xrb"):
+        bench.device_lines(damaged)
