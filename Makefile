@@ -51,7 +51,7 @@ records-model: all
 	for corner in $(MODEL_CORNERS); do \
 		signoff sim benches/records.toml model_codes -j 1 --corner $$corner --samples 0 --out build/records/codes_$$corner && \
 		signoff sim benches/records.toml model_band -j 1 --corner $$corner --samples 0 --out build/records/band_$$corner && \
-		signoff sim benches/records.toml model -j 1 --corner $$corner --samples 30 --out build/records/mismatch_$$corner \
+		signoff sim benches/records.toml model_ratio -j 1 --corner $$corner --samples 30 --out build/records/mismatch_$$corner \
 			> build/records/mismatch_$$corner.log 2>&1 || { tail -5 build/records/mismatch_$$corner.log; exit 1; }; \
 	done
 	python3 benches/model_records.py document $(MODEL_CORNERS)

@@ -249,14 +249,23 @@ def evaluate(env, folder, code, frequencies):
     return results
 
 
+def trim_code(env, folder):
+    """Code that trim's search reaches, with the comparator offset from trim's own offset run."""
+    offset = trim.offset_from_log(trim.run_ngspice(folder, trim.deck(env)))
+    result = trim.figures(folder, float(env["SIGNOFF_TEMP"]) + 273.15, offset)
+    return int(result["code"]), offset
+
+
 def main():
     env = trim.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    code, amplitude_p, amplitude_n = reached_code(env, folder)
+    code, offset = trim_code(env, folder)
+    _, amplitude_p, amplitude_n = reached_code(env, folder)
     p, nf_model, nf_transistor = evaluate(env, folder, code, [FREQUENCY])[0]
 
     figures = {
         "code": code,
+        "offset_mv": 1e3 * offset,
         "nf_error_db": abs(nf_model - nf_transistor),
         "nf_model_db": nf_model,
         "nf_transistor_db": nf_transistor,

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from popbalun import imbalance_db, search  # noqa: E402
 from popbalun import model  # noqa: E402
-from popbalun.search import CODES  # noqa: E402
+from popbalun.search import CODES, MID_CODE  # noqa: E402
 from trim import TONE_SOURCE  # noqa: E402
 
 OUTPUT = ROOT / "build" / "records"
@@ -26,7 +26,7 @@ SEED = 20261223
 OFFSET_SIGMA = 2.75e-3  # V, the offset_sigma row's bound; trim's offset run is not repeated here
 MISMATCH_SAMPLES = 30
 MAXIMUM_IMBALANCE_DB = 0.8
-SUMMARY = re.compile(r"^model (\w+) mismatch: (.*)$")
+SUMMARY = re.compile(r"^model_ratio (\w+) mismatch: (.*)$")
 
 
 def command_line(label, bench, corner, samples):
@@ -54,6 +54,13 @@ def codes():
     print(f"nf_error_worst_db = {worst:.6g}")
 
 
+def ratio():
+    import model as bench
+    env = bench.trim.environment()
+    _, amplitude_p, amplitude_n = bench.reached_code(env, Path(env["SIGNOFF_DIR"]))
+    print(f"ratio_mid_db = {20 * math.log10(amplitude_p[MID_CODE] / amplitude_n[MID_CODE]):.6g}")
+
+
 def band():
     import model as bench
     env = bench.trim.environment()
@@ -78,7 +85,7 @@ def load(label, corner):
 
 
 def ratio_sigma(corner):
-    """Sigma (dB) of outp over outn at code 32 across the mismatch samples of the model bench."""
+    """Sigma (dB) of outp over outn at code 32 across the mismatch samples of the 64-code sweep."""
     log = OUTPUT / f"mismatch_{corner}.log"
     if not log.is_file():
         sys.exit(f"model_records: {log} is missing")
@@ -143,15 +150,13 @@ def document(corners):
         lines += table(["code", "imbalance (dB)", "model NF (dB)", "transistor NF (dB)", "model - transistors"], body)
 
         lines += [*heading(f"Imbalance after the search, mismatch draws, {corner}"), "Commands:", "",
-                  f"``{command_line('mismatch', 'model', corner, MISMATCH_SAMPLES)}``", "",
+                  f"``{command_line('mismatch', 'model_ratio', corner, MISMATCH_SAMPLES)}``", "",
                   f"``{command_line('codes', 'model_codes', corner, 0)}``", "",
                   f"We draw {DRAWS} samples with seed {SEED}. Each draw scales outp's 300 MHz amplitudes by a",
                   f"path-gain error of sigma {sigma:.4f} dB, the sigma of outp over outn at code 32 over the",
-                  f"{MISMATCH_SAMPLES} mismatch samples of the model bench, and adds a comparator offset of sigma",
+                  f"{MISMATCH_SAMPLES} mismatch samples of the 64-code .ac sweep, and adds a comparator offset of sigma",
                   f"{OFFSET_SIGMA * 1e3:.2f} mV (the offset_sigma row's bound, since trim's offset run is not repeated",
-                  "here). The search then runs on the nominal .ac amplitudes. The model bench's block runs load a",
-                  "netlist of their own, so under mismatch their devices draw other values than the amplifier's, and",
-                  "only the amplifier's own ratio at code 32 is taken from those samples.", ""]
+                  "here). The search then runs on the nominal .ac amplitudes.", ""]
         share = float(np.mean(imbalances <= MAXIMUM_IMBALANCE_DB))
         body = [["median imbalance (dB)", f"{np.median(imbalances):.3f}"],
                 ["95th percentile (dB)", f"{np.percentile(imbalances, 95):.3f}"],
@@ -173,12 +178,14 @@ def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode == "codes":
         codes()
+    elif mode == "ratio":
+        ratio()
     elif mode == "band":
         band()
     elif mode == "document":
         document(sys.argv[2:] or ["tt"])
     else:
-        sys.exit("usage: model_records.py codes | band | document [CORNER ...]")
+        sys.exit("usage: model_records.py codes | ratio | band | document [CORNER ...]")
 
 
 if __name__ == "__main__":
