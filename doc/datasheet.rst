@@ -114,7 +114,7 @@ The figures come from two kinds of run, named in each table's Run column:
 - plots, extracted: the runs of ``benches/plots.toml`` behind ``make plots`` (section Plots).
 
 In both, lna_core is extracted from its layout with parasitic capacitance, and every other block is
-simulated from its schematic. No figure comes from the model. Min and max are over the four corners, with
+simulated from its schematic. No figure in these tables comes from the model. Min and max are over the four corners, with
 the corner that gave each in parentheses, and the typical figure is at tt.
 
 Noise figure is referred to a 290 K source at every corner. ngspice has no periodic noise analysis, so
@@ -215,22 +215,52 @@ IIP3 at 1 GHz, code 32, tt only (dBm)                           +0.6            
 Open rows
 ---------
 
-These rows of the specification are not met yet and stand in the project's pending list:
+This row of the specification is not met and stands in the project's pending list:
 
-========================================================  ====================  ====================================
-Row                                                       Figure                Reason
-========================================================  ====================  ====================================
-noise figure at 1 GHz after calibration, at most 5 dB     5.69 dB at ss_hot     missed after three recorded attempts
-model's noise figure within 0.5 dB of the transistors'    not measured          the model is not built yet
-logic's self-checking bench, no failed check              not measured          the bench is not built yet
-logic's reset test in Icarus, no unknown output           not measured          the test is not built yet
-routed logic without violations, setup and hold slack     not measured          the flow script is not written yet
-========================================================  ====================  ====================================
+=====================================================  =================  ====================================
+Row                                                    Figure             Reason
+=====================================================  =================  ====================================
+noise figure at 1 GHz after calibration, at most 5 dB  5.69 dB at ss_hot  missed after three recorded attempts
+=====================================================  =================  ====================================
 
-**Model records, not included yet.** The records of the Python model of errors and noise are not in
-this datasheet: noise figure against imbalance, imbalance after the search over mismatch draws, and
-noise figure against frequency from the model. They will be added with the model, and no figure here
-comes from it.
+Noise model
+-----------
+
+The Python model of errors and noise (popbalun/model.py) sums the noise-factor terms of the CG device,
+the sink, the CS device with Rb, both loads and the residual of path-gain mismatch, and adds the buffers
+by Friis. Its parameters come from block runs of the ``model`` testbench at the same corner and code. In
+the sign-off run at tt it reads 4.63 dB against the transistors' 4.82 dB at the code the search reaches
+(31), an error of 0.20 dB against the 0.5 dB limit. The model has no capacitances, so it reads low
+toward the band edges.
+
+The model's records are made by ``make records-model`` on lna_core's schematic, and doc/model_records.rst
+gives each command:
+
+- Over the 64 codes at tt the model's noise figure falls from 5.44 dB at code 0 to 4.63 dB at the
+  reached code, and the transistors' from 6.16 to 4.83 dB.
+- Over 1000 draws (seed 20261223) of a path-gain error from the 30-sample sigma (0.19 dB at tt,
+  0.16 dB at ss_hot) and a comparator offset of sigma 2.75 mV, the imbalance after the search has a
+  median of 0.10 dB and a largest of 0.50 dB at tt (0.09 and 0.48 dB at ss_hot). Every draw is within
+  0.8 dB.
+- From 0.2 to 2 GHz at tt the model reads 0.12 to 0.72 dB below the transistors, which give 4.80 to
+  5.40 dB (5.58 to 6.49 dB at ss_hot).
+
+Calibration logic
+-----------------
+
+The search is checked at one corner by its own testbenches (``logic`` and ``flow`` in the sign-off run):
+
+================================================================  ======  =========
+Figure                                                            Limit   Result
+================================================================  ======  =========
+failed checks of the Verilator testbench                          0       0
+outputs left unknown in the Icarus reset test                     0       0
+violations after the stock OpenROAD flow on sky130hd              0       0
+worst setup slack, slow and fast Liberty, 5% derate (ns)          >= 0    9.99
+worst hold slack, slow and fast Liberty, 5% derate (ns)           >= 0    0.096
+================================================================  ======  =========
+
+The flow's own LVS target fails as installed and is not run, so the routed search has no LVS.
 
 Plots
 -----

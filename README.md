@@ -38,8 +38,9 @@ All figures below come from `signoff run signoff/popbalun.toml` as `.ci/run` run
 | Bias start-up | at most 500 ns | 348 ns | ss_cold | bias_start |
 | Bias loop gain | at most -3 dB | -6.2 dB | ff_cold | bias_loop |
 | IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | +0.6 dBm | tt | iip3 |
+| Noise model against the transistors, noise figure at 1 GHz | within 0.5 dB | 0.20 dB | tt | model |
 
-`signoff run signoff/lna_core.toml` judges the drawn core alone: DRC in KLayout and Magic and LVS pass, its area is 16432 um2, and its differential gain at 1 GHz into the buffers' input capacitance is at least 20 dB at its four corners. The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`, about 20 minutes on 8 cores).
+`signoff run signoff/lna_core.toml` judges the drawn core alone: DRC in KLayout and Magic and LVS pass, its area is 16432 um2, and its differential gain at 1 GHz into the buffers' input capacitance is at least 20 dB at its four corners. The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`, about 20 minutes on 8 cores). The noise model's records (noise figure against imbalance over the 64 codes, the search over 1000 mismatch draws and noise figure from 0.2 to 2 GHz) are in doc/model_records.rst (`make records-model`). The datasheet is doc/datasheet.rst.
 
 The search has its own rows, at one corner, from `make logic`:
 
@@ -91,7 +92,7 @@ This builds the same environment and passes the tests of the measurement code:
 | rtl/ | the search and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration and SDC for the search, and the script that runs it |
 | benches/ | ngspice decks and Python bench scripts |
-| popbalun/ | Python measurement code: raw files, noise figure, tones, S-parameters, search emulation |
+| popbalun/ | Python measurement code (raw files, noise figure, tones, S-parameters, search emulation) and the noise model |
 | signoff/ | the limits, the configurations of the whole IP and of the drawn core, and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | datasheet and its plots, design review, design notes and the corner records |
+| doc/ | datasheet and its plots, design review, design notes, the corner records and the model's records |
