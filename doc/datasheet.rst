@@ -110,7 +110,8 @@ Electrical characteristics
 
 The figures come from two kinds of run, named in each table's Run column:
 
-- sign-off, extracted: the sign-off run ``signoff run signoff/popbalun.toml`` on main at commit 81d3307;
+- sign-off, extracted: the sign-off run ``signoff run signoff/popbalun.toml`` on main at commit 81d3307,
+  whose circuit figures the run at commit 1f221c3 repeats, with the model's and the logic's rows;
 - plots, extracted: the runs of ``benches/plots.toml`` behind ``make plots`` (section Plots).
 
 In both, lna_core is extracted from its layout with parasitic capacitance, and every other block is
@@ -229,7 +230,7 @@ Noise model
 The Python model of errors and noise (popbalun/model.py) sums the noise-factor terms of the CG device,
 the sink, the CS device with Rb, both loads and the residual of path-gain mismatch, and adds the buffers
 by Friis. Its parameters come from block runs of the ``model`` testbench at the same corner and code. In
-the sign-off run at tt it reads 4.63 dB against the transistors' 4.82 dB at the code the search reaches
+the sign-off run at commit 1f221c3 at tt it reads 4.63 dB against the transistors' 4.82 dB at the code the search reaches
 (31), an error of 0.20 dB against the 0.5 dB limit. The model has no capacitances, so it reads low
 toward the band edges.
 
@@ -248,7 +249,8 @@ gives each command:
 Calibration logic
 -----------------
 
-The search is checked at one corner by its own testbenches (``logic`` and ``flow`` in the sign-off run):
+The search is checked at one corner by its own testbenches (``logic`` and ``flow`` in the sign-off run at
+commit 1f221c3):
 
 ================================================================  ======  =========
 Figure                                                            Limit   Result
