@@ -5,6 +5,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclock clk_pad 0 0
 vstrobe strobe 0 0
+vsettle settle 0 0
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
@@ -20,7 +21,7 @@ rtone tone_source port 50
 cblock port rfin 100p
 cpad rfin 0 200f
 
-xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe decision vdd 0 popbalun_analog
+xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe decision settle vdd 0 popbalun_analog
 cloadp outp 0 1p
 cloadn outn 0 1p
 

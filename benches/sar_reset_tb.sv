@@ -11,8 +11,9 @@ module sar_reset_tb;
   logic [5:0] code;
   logic       done;
   logic       compare;
+  logic       settle;
 
-  sar search (.clk, .en, .decision, .code, .done, .compare);
+  sar search (.clk, .en, .decision, .code, .done, .compare, .settle);
 
   logic clock_on = 1'b0;
 
@@ -23,12 +24,12 @@ module sar_reset_tb;
   int unknowns = 0;
 
   task automatic count_unknowns(string label);
-    automatic logic [7:0] outputs = {code, done, compare};
+    automatic logic [8:0] outputs = {code, done, compare, settle};
     checks++;
-    for (int i = 0; i < 8; i++)
+    for (int i = 0; i < 9; i++)
       if ($isunknown(outputs[i])) begin
         unknowns++;
-        $display("UNKNOWN %s: output bit %0d of {code, done, compare}", label, i);
+        $display("UNKNOWN %s: output bit %0d of {code, done, compare, settle}", label, i);
       end
   endtask
 

@@ -6,6 +6,7 @@ module sar_tb;
   localparam real PERIOD = 100.0;          // ns, the 10 MHz calibration clock
   localparam real COMPARATOR_DELAY = 10.0; // ns from the strobe to the decision
   localparam int  DONE_EDGE = 17;          // rising edges after en, counted from 0
+  localparam int  SETTLE_EDGE = 4;         // settle falls here
   localparam int  BITS = 6;
 
   logic       clk = 1'b0;
@@ -14,8 +15,9 @@ module sar_tb;
   logic [5:0] code;
   logic       done;
   logic       compare;
+  logic       settle;
 
-  sar search (.clk, .en, .decision, .code, .done, .compare);
+  sar search (.clk, .en, .decision, .code, .done, .compare, .settle);
 
   // CLOCK
   // Stopped only while low, so that no half period is cut.
@@ -85,6 +87,7 @@ module sar_tb;
   // checks its timing and its code.
   task automatic follow_search(string label);
     int done_edge = -1;
+    int settle_edge = -1;
     int compare_cycles = 0;
     int strobes_before = strobes;
     int expected = expected_code();
@@ -94,6 +97,9 @@ module sar_tb;
       @(posedge clk);
       #1;
       if (compare) compare_cycles++;
+      if (!settle && settle_edge < 0) settle_edge = edge_index;
+      if (settle_edge >= 0)
+        check(!settle, $sformatf("%s: settle high again at edge %0d", label, edge_index));
       if (done && done_edge < 0) begin
         done_edge = edge_index;
         frozen = code;
@@ -103,6 +109,8 @@ module sar_tb;
               $sformatf("%s: code or done moved after done (edge %0d)", label, edge_index));
     end
 
+    check(settle_edge == SETTLE_EDGE,
+          $sformatf("%s: settle fell at edge %0d, not %0d", label, settle_edge, SETTLE_EDGE));
     check(done_edge == DONE_EDGE,
           $sformatf("%s: done at edge %0d, not %0d", label, done_edge, DONE_EDGE));
     check(compare_cycles == BITS,
@@ -114,9 +122,9 @@ module sar_tb;
   endtask
 
   task automatic check_reset_state(string label);
-    check(code == 6'd32 && !done && !compare,
-          $sformatf("%s: code %0d done %b compare %b, not code 32 with both low",
-                    label, code, done, compare));
+    check(code == 6'd32 && !done && !compare && settle,
+          $sformatf("%s: code %0d done %b compare %b settle %b, not code 32 with settle alone high",
+                    label, code, done, compare, settle));
   endtask
 
   // Holds en low for three clock cycles and raises it 30 ns after a rising edge.

@@ -5,6 +5,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vclock clk_pad 0 0
 vstrobe strobe 0 0
+vsettle settle 0 0
 
 * CODE
 * bit k of the parameter code, as a logic level
@@ -22,7 +23,7 @@ vcode5 code5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 cblock port1 rfin 100p
 cpad rfin 0 200f
-xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe decision vdd 0 popbalun_analog
+xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe decision settle vdd 0 popbalun_analog
 cloadp outp 0 1p
 cloadn outn 0 1p
 coutp outp port2 10n

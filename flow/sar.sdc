@@ -25,5 +25,5 @@ set_false_path -hold -from [get_ports en]
 # OUTPUTS
 # compare must pass the clock gate's latch before the falling edge that it gates.
 set_output_delay -clock clk -clock_fall -max 2 [get_ports compare]
-set_output_delay -clock clk -max 20 [get_ports {code[*] done}]
-set_output_delay -clock clk -min 0 [get_ports {code[*] done compare}]
+set_output_delay -clock clk -max 20 [get_ports {code[*] done settle}]
+set_output_delay -clock clk -min 0 [get_ports {code[*] done compare settle}]

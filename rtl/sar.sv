@@ -5,7 +5,8 @@ module sar (
   input  logic       decision,  // high while outn is the smaller amplitude
   output logic [5:0] code,
   output logic       done,
-  output logic       compare
+  output logic       compare,
+  output logic       settle     // high in reset and through the wait, until edge 4
 );
 
   // RESET SYNCHRONISER
@@ -29,8 +30,10 @@ module sar (
   logic [5:0] trial;       // one-hot bit under test, zero in the wait
   logic [5:0] code_store;  // code with bit 5 inverted
   logic [5:0] code_next;
+  logic       settled;     // settle, stored inverted
 
   assign code      = code_store ^ 6'b100000;
+  assign settle    = !settled;
   assign code_next = (code & ~trial) | (decision ? trial : 6'b0) | (trial >> 1);
 
   always_ff @(posedge clk or negedge rst_n)
@@ -40,8 +43,14 @@ module sar (
       code_store <= 6'b0;
       compare    <= 1'b0;
       done       <= 1'b0;
+      settled    <= 1'b0;
     end else if (!done) begin
       count <= count + 4'd1;
+
+      // The CS bias replica leaves its diode connection here, so its amplifier has
+      // two and a half cycles to settle before the bit-5 strobe.
+      if (count == 4'd2)
+        settled <= 1'b1;
 
       // wait ends, first trial
       if (count == 4'd3)
