@@ -76,8 +76,11 @@ from a second review of the plan.
      - high
      - The followers are AC-coupled with their gates at vdd, so the output levels no longer move with
        the code, and the sink keeps its margin at both slow corners.
-     - Planned: the headroom run at ss_cold and ss_hot, codes 0 and 63, with the tone. It is on the
-       pending list.
+     - The headroom run (``benches/headroom.sp``, in Corners and crossings) at ss_hot, ss_cold and
+       ss_hot_passives_low, codes 0 and 63, with the -20 dBm tone, on the schematic. Every device
+       stays in saturation. The outn buffer sink keeps 0.121 V over its Vdsat at code 63 at ss_hot
+       and 0.189 V at ss_cold, and the start-up at ss_cold reaches code 27 with 0.13 dB of
+       imbalance at most over the four corners, so the search no longer runs away.
    * - R8
      - A StrongARM has no decision at a DC operating point, so a DC offset run returns the solver's
        initial guess.
@@ -102,7 +105,9 @@ from a second review of the plan.
      - The model's CS term left out alpha and Rb.
      - medium
      - The model's CS term is gamma/(alpha^2 gm2 Rs) with an Rb term.
-     - Not built yet: the model is on the pending list.
+     - The noise model (``popbalun/model.py``) has both, with alpha, gm2 and gamma from the model
+       bench's block runs at the same corner. The model_agreement row reads 0.196 dB at tt (model
+       4.63 dB, transistors 4.82 dB at code 31) in the sign-off run of the drawn core.
    * - R11
      - 0.3 mV of ripple with 50 ns of settling cannot both hold for a source-follower peak detector.
      - medium
