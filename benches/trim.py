@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -92,18 +93,28 @@ def deck(env):
         "set filetype=binary",
         "set appendwrite",
     ]
+    # ngspice keeps every plot of a control block until the run ends, so each plot is destroyed once
+    # written. A save list stops .noise ("no data saved"), hence the delete before it.
     for code in range(CODES):
         lines += [f"alter vcode{bit} dc = {level}" for bit, level in enumerate(bit_levels(code, vdd))]
         lines += [
+            "save outp outn",
             f"ac lin 1 {TONE} {TONE}",
             "write tone.raw v(outp) v(outn)",
+            "destroy all",
+            "save rfin port source",
             f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
             "write band.raw v(outp) v(outn) v(rfin) v(port) v(source)",
+            "destroy all",
+            "delete all",
             f"noise v(outp,outn) vsource lin 1 {GAIN_FREQUENCY} {GAIN_FREQUENCY}",
             "write noise.raw onoise_spectrum inoise_spectrum",
+            "destroy all",
         ]
+    # A meas result lives in the transient's plot, so the step's plots go only after the if that reads it.
     lines += [
         "alter ven dc = 0",
+        "save offset_decision",
         f"set bisect_low = {-OFFSET_SPAN}",
         f"set bisect_high = {OFFSET_SPAN}",
         f"repeat {OFFSET_STEPS}",
@@ -118,6 +129,7 @@ def deck(env):
         "  else",
         '    set bisect_low = "$bisect_value"',
         "  end",
+        "  destroy all",
         "end",
         "let bisect_flip = ($bisect_low + $bisect_high)/2",
         'echo "offset_flip_v $&bisect_flip"',
@@ -136,6 +148,14 @@ def run_ngspice(folder, text):
     if result.returncode != 0 or "error" in log.lower():
         sys.exit(f"trim: ngspice failed, see {folder / 'trim.log'}")
     return log
+
+
+def peak_memory_mb():
+    """Largest resident set of any finished child (ru_maxrss is in kB on Linux)."""
+    peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+    if peak <= 0:
+        sys.exit("trim: no finished ngspice run to take the peak memory from")
+    return peak
 
 
 def offset_from_log(log):
@@ -211,8 +231,10 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     temperature = float(env["SIGNOFF_TEMP"]) + 273.15
     offset = offset_from_log(run_ngspice(folder, deck(env)))
+    memory = peak_memory_mb()
     for name, value in figures(folder, temperature, offset).items():
         print(f"{name} = {value:.6g}")
+    print(f"peak_memory_mb = {memory:.0f}")
 
 
 if __name__ == "__main__":
