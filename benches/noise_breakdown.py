@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
-from popbalun import read_raw, search  # noqa: E402
-from popbalun.breakdown import noise_contributions, noise_terms  # noqa: E402
+from popbalun import read_plot, read_raw, search  # noqa: E402
+from popbalun.breakdown import cancelling_gain, noise_contributions, noise_terms, transfer_ratio  # noqa: E402
 from popbalun.search import CODES  # noqa: E402
 
 # Source paths as the schematic names them; an extracted core falls into "other".
@@ -20,7 +20,7 @@ GROUPS = {
     "sink": ["xdut.xcore.xcg.xm3", "xdut.xcore.xcg.xrdeg"],
     "loads": ["xdut.xcore.xcg.xr1*", "xdut.xcore.xcs.xr2*"],
     "rb": ["xdut.xcore.xcs.xrb"],
-    "cs_bias": ["xdut.xcore.xcs.*", "xdut.xdac.*", "xdut.xbias.xocs"],
+    "cs_bias": ["xdut.xcore.xcs.*", "xdut.xdac.*", "xdut.xbias.xocs", "xdut.xcsbias.*"],
     "cg_bias": ["xdut.xcore.xcg.*"],
     "buffers": ["xdut.xbufp.*", "xdut.xbufn.*", "xdut.xbias.xobuf*"],
     "bias": ["xdut.xbias.*"],
@@ -56,6 +56,32 @@ def small_signal_amplitudes(env, folder):
             np.array([abs(plot.value_at("v(outn)", trim.TONE)) for plot in plots]))
 
 
+# CANCELLATION
+# rho is v(outn)/v(outp) for an AC current across M1's channel, with the input source at ac 0. It is 1 at
+# 0 deg at full cancellation, where the differential output carries none of M1's noise, and a negative
+# phase means outn lags outp. The probe's direction drops out of the ratio.
+CANCELLATION_FREQUENCIES = {"300mhz": trim.TONE, "1ghz": trim.GAIN_FREQUENCY}
+SWEEP = (0.1e9, 1.5e9, 15)  # 100 MHz steps, so both frequencies are points
+M1_PROBE = "im1_probe xdut.xcg rfin dc 0 ac 0"
+PATH_VECTORS = "v(xdut.xcs) v(xdut.xcg) v(rfin) v(outp) v(outn)"
+
+
+def cancellation(env, folder, code):
+    """AC plots at the code with the input source driven, then with only the probe across M1."""
+    vdd = float(env["SIGNOFF_VDD"])
+    sweep = f"ac lin {SWEEP[2]} {SWEEP[0]} {SWEEP[1]}"
+    for name in ["signal.raw", "injection.raw"]:
+        (folder / name).unlink(missing_ok=True)
+
+    lines = trim.amplifier_lines(env, "popbalun cancellation ratio") + [M1_PROBE, ".control", "set filetype=binary"]
+    lines += code_lines(code, vdd)
+    lines += [sweep, f"write signal.raw {PATH_VECTORS}", "destroy all"]
+    lines += ["alter @vsource[acmag] = 0", "alter @im1_probe[acmag] = 1"]
+    lines += [sweep, f"write injection.raw {PATH_VECTORS}"]
+    run(folder, "cancellation", lines)
+    return read_plot(folder / "signal.raw", "ac"), read_plot(folder / "injection.raw", "ac")
+
+
 def main():
     env = trim.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -79,6 +105,20 @@ def main():
     for name, value in terms.items():
         print(f"term_{name} = {value:.5f}")
     print(f"nf_db = {10 * np.log10(1 + sum(terms.values())):.4f}")
+
+    # CANCELLATION AT THAT CODE
+    signal, injection = cancellation(env, folder, code)
+    for label, frequency in CANCELLATION_FREQUENCIES.items():
+        rho = transfer_ratio(injection, "v(outn)", "v(outp)", frequency)
+        cs_gain = abs(transfer_ratio(signal, "v(xdut.xcs)", "v(rfin)", frequency))
+        print(f"rho_{label} = {abs(rho):.4f}")
+        print(f"rho_phase_{label}_deg = {np.degrees(np.angle(rho)):.2f}")
+        print(f"cg_gain_{label} = {abs(transfer_ratio(signal, 'v(xdut.xcg)', 'v(rfin)', frequency)):.4f}")
+        print(f"cs_gain_{label} = {cs_gain:.4f}")
+        print(f"cs_gain_cancelling_{label} = {cancelling_gain(cs_gain, rho):.4f}")
+    for frequency in injection.scale:
+        rho = transfer_ratio(injection, "v(outn)", "v(outp)", frequency)
+        print(f"# rho {frequency / 1e9:.1f} GHz {abs(rho):.4f} at {np.degrees(np.angle(rho)):.1f} deg")
 
     # LARGEST SINGLE SOURCES
     reference = contributions["rsource"] * 290 / temperature

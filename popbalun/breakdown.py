@@ -65,3 +65,18 @@ def noise_terms(contributions, source, temperature, groups):
                       if any(fnmatch.fnmatchcase(path, pattern) for pattern in patterns)), "other")
         terms[group] += value / reference
     return terms
+
+
+def transfer_ratio(plot, numerator, denominator, frequency):
+    """Complex ratio of two vectors of an AC plot at one frequency (Hz)."""
+    top = complex(plot.value_at(numerator, frequency))
+    bottom = complex(plot.value_at(denominator, frequency))
+    if bottom == 0:
+        raise MeasurementError(f"{denominator} is zero at {frequency:g} Hz")
+    return top / bottom
+
+
+def cancelling_gain(reached_gain, ratio):
+    """CS path gain that would cancel the CG device's noise: the reached gain over |rho|."""
+    magnitude = positive_number(abs(complex(ratio)), "noise ratio magnitude")
+    return positive_number(reached_gain, "reached gain") / magnitude

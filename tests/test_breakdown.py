@@ -1,7 +1,8 @@
+import numpy as np
 import pytest
 
-from popbalun import MeasurementError
-from popbalun.breakdown import noise_contributions, noise_terms
+from popbalun import MeasurementError, Plot
+from popbalun.breakdown import cancelling_gain, noise_contributions, noise_terms, transfer_ratio
 
 # Output-noise shares of the matched 6 dB pad: the series arm at the source sees the source's own
 # transfer, the shunt and the series arm at the load each carry twice its voltage.
@@ -73,3 +74,41 @@ def test_terms_need_the_source_and_kelvin():
         noise_terms({"r1": 1.0}, "rsource", 290, {})
     with pytest.raises(MeasurementError, match="kelvin"):
         noise_terms({"rsource": 1.0}, "rsource", 27, {})
+
+
+# CANCELLATION RATIO
+
+def ac_plot(**vectors):
+    frequency = np.array([0.3e9, 1e9])
+    return Plot(title="t", name="AC Analysis", vectors={"frequency": frequency, **vectors})
+
+
+def test_transfer_ratio_of_known_values():
+    plot = ac_plot(**{"v(outn)": np.array([1 + 1j, 0.45j]), "v(outp)": np.array([2 + 0j, 1 + 0j])})
+    ratio = transfer_ratio(plot, "v(outn)", "v(outp)", 0.3e9)
+    assert abs(ratio) == pytest.approx(2 ** 0.5 / 2)
+    assert np.degrees(np.angle(ratio)) == pytest.approx(45)
+
+    # the phase sign follows the numerator, so a swapped pair shows
+    ratio = transfer_ratio(plot, "v(outp)", "v(outn)", 1e9)
+    assert abs(ratio) == pytest.approx(1 / 0.45)
+    assert np.degrees(np.angle(ratio)) == pytest.approx(-90)
+
+
+def test_transfer_ratio_needs_its_vectors_and_point():
+    plot = ac_plot(**{"v(outp)": np.array([1 + 0j, 0j])})
+    with pytest.raises(MeasurementError, match="no vector 'v\\(outn\\)'"):
+        transfer_ratio(plot, "v(outn)", "v(outp)", 1e9)
+    with pytest.raises(MeasurementError, match="no point"):
+        transfer_ratio(plot, "v(outp)", "v(outp)", 0.5e9)
+    with pytest.raises(MeasurementError, match="zero"):
+        transfer_ratio(plot, "v(outp)", "v(outp)", 1e9)
+
+
+def test_cancelling_gain_is_reached_gain_over_ratio():
+    assert cancelling_gain(6.9, 0.46 * np.exp(0.3j)) == pytest.approx(15.0)
+    assert cancelling_gain(6.9, 1.0) == pytest.approx(6.9)
+    with pytest.raises(MeasurementError):
+        cancelling_gain(6.9, 0)
+    with pytest.raises(MeasurementError):
+        cancelling_gain(float("nan"), 0.5)
