@@ -32,6 +32,7 @@ cloadn outn 0 1p
 
 .control
 save outn outp rfin vdd xdut.xcg xdut.xcore.xcg.source3 xdut.xcs
+save xdut.ibias_cs xdut.vbias_cs xdut.xcsbias.tail xdut.xcsbias.fold_plus xdut.xcsbias.fold_minus xdut.xcsbias.mirror
 foreach code 0 63
   alterparam code = $code
   reset
@@ -50,6 +51,24 @@ foreach code 0 63
   set vdsat_sink_p = "$&vdsat"
   let vdsat = @m.xdut.xbufn.xms.msky130_fd_pr__nfet_01v8[vdsat]
   set vdsat_sink_n = "$&vdsat"
+  let vdsat = @m.xdut.xcsbias.xreplica.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_replica = "$&vdsat"
+  let vdsat = @m.xdut.xcsbias.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_tail = "$&vdsat"
+  let vdsat = @m.xdut.xcsbias.xinplus.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_input_plus = "$&vdsat"
+  let vdsat = @m.xdut.xcsbias.xinminus.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_input_minus = "$&vdsat"
+  let vdsat = abs(@m.xdut.xcsbias.xtopplus.msky130_fd_pr__pfet_01v8[vdsat])
+  set vdsat_top_plus = "$&vdsat"
+  let vdsat = abs(@m.xdut.xcsbias.xtopminus.msky130_fd_pr__pfet_01v8[vdsat])
+  set vdsat_top_minus = "$&vdsat"
+  let vdsat = abs(@m.xdut.xcsbias.xcasplus.msky130_fd_pr__pfet_01v8[vdsat])
+  set vdsat_cascode_plus = "$&vdsat"
+  let vdsat = abs(@m.xdut.xcsbias.xcasminus.msky130_fd_pr__pfet_01v8[vdsat])
+  set vdsat_cascode_minus = "$&vdsat"
+  let vdsat = @m.xdut.xcsbias.xout.msky130_fd_pr__nfet_01v8[vdsat]
+  set vdsat_output = "$&vdsat"
   tran 20p 200n 0 20p
   let margin = v(xdut.xcg) - v(rfin) - $vdsat_m1
   meas tran margin_m1_code$code min margin from=100n to=200n
@@ -65,6 +84,26 @@ foreach code 0 63
   meas tran margin_sink_p_code$code min margin from=100n to=200n
   let margin = v(outn) - $vdsat_sink_n
   meas tran margin_sink_n_code$code min margin from=100n to=200n
+
+  * CS BIAS AMPLIFIER AND REPLICA
+  let margin = v(xdut.ibias_cs) - $vdsat_replica
+  meas tran margin_replica_code$code min margin from=100n to=200n
+  let margin = v(xdut.xcsbias.tail) - $vdsat_tail
+  meas tran margin_tail_code$code min margin from=100n to=200n
+  let margin = v(xdut.xcsbias.fold_plus) - v(xdut.xcsbias.tail) - $vdsat_input_plus
+  meas tran margin_input_plus_code$code min margin from=100n to=200n
+  let margin = v(xdut.xcsbias.fold_minus) - v(xdut.xcsbias.tail) - $vdsat_input_minus
+  meas tran margin_input_minus_code$code min margin from=100n to=200n
+  let margin = v(vdd) - v(xdut.xcsbias.fold_plus) - $vdsat_top_plus
+  meas tran margin_top_plus_code$code min margin from=100n to=200n
+  let margin = v(vdd) - v(xdut.xcsbias.fold_minus) - $vdsat_top_minus
+  meas tran margin_top_minus_code$code min margin from=100n to=200n
+  let margin = v(xdut.xcsbias.fold_plus) - v(xdut.xcsbias.mirror) - $vdsat_cascode_plus
+  meas tran margin_cascode_plus_code$code min margin from=100n to=200n
+  let margin = v(xdut.xcsbias.fold_minus) - v(xdut.vbias_cs) - $vdsat_cascode_minus
+  meas tran margin_cascode_minus_code$code min margin from=100n to=200n
+  let margin = v(xdut.vbias_cs) - $vdsat_output
+  meas tran margin_output_code$code min margin from=100n to=200n
 end
 .endc
 .end

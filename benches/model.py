@@ -22,7 +22,7 @@ DEVICES = ["xm1", "xm2", "xm3", "xrdeg", "xrb", "xr1a", "xr1b", "xr2a", "xr2b"]
 # Inner nets of the core, as the schematic and as the extracted core name them
 INNER = {"vg1": ("xdut.xcore.xcg.vg1", "xdut.xcore.xcg_vg1"),
          "g2": ("xdut.xcore.xcs.g2", "xdut.xcore.xcs_g2")}
-NETS = {"rfin": "rfin", "xcg": "xdut.xcg", "xcs": "xdut.xcs", "vg3": "xdut.ibias_sink", "vbias": "xdut.ibias_cs",
+NETS = {"rfin": "rfin", "xcg": "xdut.xcg", "xcs": "xdut.xcs", "vg3": "xdut.ibias_sink", "vbias": "xdut.vbias_cs",
         "ibias_bufp": "xdut.ibias_bufp", "ibias_bufn": "xdut.ibias_bufn"}
 
 

@@ -20,6 +20,7 @@ GROUPS = {
     "sink": ["xdut.xcore.xcg.xm3", "xdut.xcore.xcg.xrdeg"],
     "loads": ["xdut.xcore.xcg.xr1*", "xdut.xcore.xcs.xr2*"],
     "rb": ["xdut.xcore.xcs.xrb"],
+    "cs_bias_amplifier": ["xdut.xcsbias.*"],
     "cs_bias": ["xdut.xcore.xcs.*", "xdut.xdac.*", "xdut.xbias.xocs"],
     "cg_bias": ["xdut.xcore.xcg.*"],
     "buffers": ["xdut.xbufp.*", "xdut.xbufn.*", "xdut.xbias.xobuf*"],

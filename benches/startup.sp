@@ -25,6 +25,7 @@ cloadn outn 0 1p
 
 .control
 save v(outp) v(outn) v(rfin) v(en) v(done) i(vdd) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)
++ v(xdut.strobe) v(xdut.settle) v(xdut.xanalog.xcs) v(xdut.xanalog.vbias_cs) v(vdd)
 tran 50p 2.6u 0 50p
 set filetype=binary
 write startup.raw

@@ -7,8 +7,8 @@ from .checks import MeasurementError, finite_array, finite_number, positive_numb
 POINTS_PER_PERIOD = 256
 
 
-def tone_amplitude(time, signal, frequency, start, stop):
-    """Peak amplitude of the tone at frequency (Hz) over the whole periods that end at stop (s)."""
+def resampled_periods(time, signal, frequency, start, stop):
+    """The record on a uniform grid over the whole periods of frequency (Hz) that end at stop (s), and its phase."""
     time = finite_array(time, "time")
     signal = finite_array(signal, "signal")
     frequency = positive_number(frequency, "frequency")
@@ -32,8 +32,31 @@ def tone_amplitude(time, signal, frequency, start, stop):
     points = periods * POINTS_PER_PERIOD
     phase = 2 * np.pi * np.arange(points) / POINTS_PER_PERIOD
     grid = stop - periods * period + phase / (2 * np.pi * frequency)
-    samples = np.interp(grid, time, signal)
-    return float(2 / points * abs(np.sum(samples * np.exp(-1j * phase))))
+    return np.interp(grid, time, signal), phase
+
+
+def tone_amplitude(time, signal, frequency, start, stop):
+    """Peak amplitude of the tone at frequency (Hz) over the whole periods that end at stop (s)."""
+    samples, phase = resampled_periods(time, signal, frequency, start, stop)
+    return float(2 / samples.size * abs(np.sum(samples * np.exp(-1j * phase))))
+
+
+def tone_average(time, signal, frequency, start, stop):
+    """Mean of the signal over the whole periods of the tone at frequency (Hz) that end at stop (s)."""
+    samples, _ = resampled_periods(time, signal, frequency, start, stop)
+    return float(np.mean(samples))
+
+
+def drift_percent(time, signal, frequency, stop, span, periods):
+    """Change of the signal's mean over span (s) up to stop (s), in percent of the later mean. Each mean is
+    taken over the given number of the tone's periods, so the tone itself drops out."""
+    span = positive_number(span, "span")
+    window = periods / positive_number(frequency, "frequency")
+    late = tone_average(time, signal, frequency, stop - window, stop)
+    early = tone_average(time, signal, frequency, stop - span - window, stop - span)
+    if late == 0:
+        raise MeasurementError("the later mean is zero")
+    return 100 * (late - early) / abs(late)
 
 
 def imbalance_db(amplitude_p, amplitude_n):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from popbalun import MeasurementError, imbalance_db, read_plot, tone_amplitude
+from popbalun import MeasurementError, drift_percent, imbalance_db, read_plot, tone_amplitude, tone_average
 
 FREQUENCY = 300e6
 PERIOD = 1 / FREQUENCY
@@ -89,3 +89,46 @@ def test_imbalance_is_identical_with_outputs_swapped():
 def test_malformed_amplitudes_fail(amplitude_p, amplitude_n):
     with pytest.raises(MeasurementError):
         imbalance_db(amplitude_p, amplitude_n)
+
+
+# DRIFT
+
+def test_tone_average_drops_the_tone():
+    time = uneven_time(40e-9)
+    signal = 0.47 + 0.2 * np.sin(2 * np.pi * FREQUENCY * time + 1.1)
+    assert tone_average(time, signal, FREQUENCY, 5e-9, 40e-9) == pytest.approx(0.47, abs=1e-4)
+
+
+@pytest.mark.parametrize("slope", [1, -1], ids=["rising", "falling"])
+def test_drift_of_a_ramp(slope):
+    # 0.5 V rising or falling by 5 mV in 50 ns under the tone: 1% of the later mean either way
+    time = uneven_time(200e-9)
+    signal = 0.5 + slope * 0.005 * (time - 200e-9) / 50e-9 + 0.15 * np.cos(2 * np.pi * FREQUENCY * time)
+    late = 0.5 - slope * 0.005 * 5 * PERIOD / 50e-9
+    drift = drift_percent(time, signal, FREQUENCY, 200e-9, 50e-9, 10)
+    assert drift == pytest.approx(slope * 100 * 0.005 / late, rel=1e-3)
+
+
+def test_drift_of_a_settled_exponential():
+    time = uneven_time(400e-9)
+    signal = 0.8 - 0.1 * np.exp(-time / 20e-9)
+    window = 10 * PERIOD
+
+    def mean(stop):
+        return 0.8 - 0.1 * 20e-9 / window * (np.exp(-(stop - window) / 20e-9) - np.exp(-stop / 20e-9))
+
+    expected = 100 * (mean(300e-9) - mean(250e-9)) / mean(300e-9)
+    drift = drift_percent(time, signal, FREQUENCY, 300e-9, 50e-9, 10)
+    assert drift == pytest.approx(expected, rel=0.01)
+    assert 5e-5 < drift < 2e-4
+
+
+def test_drift_window_outside_the_record_fails():
+    time = uneven_time(100e-9)
+    signal = np.ones_like(time)
+    with pytest.raises(MeasurementError, match="inside the record"):
+        drift_percent(time, signal, FREQUENCY, 60e-9, 50e-9, 10)
+    with pytest.raises(MeasurementError, match="zero"):
+        drift_percent(time, 0 * signal, FREQUENCY, 100e-9, 50e-9, 10)
+    with pytest.raises(MeasurementError, match="span"):
+        drift_percent(time, signal, FREQUENCY, 100e-9, -50e-9, 10)

@@ -1,0 +1,58 @@
+popbalun CS bias loop gain at codes 0, 32 and 63
+* Tian's probe breaks the loop between the amplifier's output and vbias. The amplifier's output is a
+* current into Rb and the 10 pF behind it, so an inductor break would leave drive without that load.
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vsettle settle 0 0
+
+* CODE
+.param code=0
+vcode0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vcode5 code5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+
+* FRONT END
+xbias en vbn vbn vbp ibias_sink ibias_cs ibias_bufp ibias_bufn ibias_det ibias_cmp vdd 0 bias
+xcore rfin xcg xcs ibias_sink vbias vdd 0 lna_core
+xdac code0 code1 code2 code3 code4 code5 vbp ibias_cs vdd 0 trim_dac
+xcsbias en settle ibias_cs xcs drive vbias vbp vdd 0 cs_bias
+xbufp xcg outp ibias_bufp vdd 0 out_buffer
+xbufn xcs outn ibias_bufn vdd 0 out_buffer
+clp outp 0 1p
+cln outn 0 1p
+
+* detector and comparator bias outputs into diodes of their size
+xdet ibias_det ibias_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmp ibias_cmp ibias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=16.58
+
+* input as the bench source leaves it: 50 ohm, DC block, pad
+rsource source 0 50
+cblock source rfin 100p
+cpad rfin 0 200f
+
+* PROBE
+vprobe vbias drive dc 0 ac 1
+iprobe 0 vbias dc 0 ac 0
+
+.control
+set filetype=binary
+set appendwrite
+foreach code 0 32 63
+  alterparam code = $code
+  reset
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 40 1k 10g
+  write cs_bias_loop.raw v(vbias) i(vprobe)
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 1k 10g
+  write cs_bias_loop.raw v(vbias) i(vprobe)
+  destroy all
+end
+.endc
+.end
