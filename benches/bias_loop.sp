@@ -5,8 +5,8 @@ popbalun bias loop gain
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-xref en vbn_ref vbn_ref vbp_ref s1 c1 bp1 bn1 dt1 cm1 vdd 0 bias
-xopen en vbn_open gate_b vbp_open s2 c2 bp2 bn2 dt2 cm2 vdd 0 bias
+xref en vbn_ref vbn_ref vbp_ref s1 c1 bp1 bn1 dt1 cm1 gs1 vdd 0 bias
+xopen en vbn_open gate_b vbp_open s2 c2 bp2 bn2 dt2 cm2 gs2 vdd 0 bias
 vgate gate_b 0 dc 0.6 ac 1
 
 * outputs into diodes of the loads' size, the same for both copies

@@ -6,9 +6,9 @@ ven en 0 pwl(0 0 100n 0 100.2n {vdd})
 * the search holds settle high for at least 400 ns after en
 vsettle settle 0 {vdd}
 
-xbias en vbn vbn vbp sink_meter ibias_cs ibias_bufp ibias_bufn ibias_det ibias_cmp vdd 0 bias
+xbias en vbn vbn vbp sink_meter ibias_cs ibias_bufp ibias_bufn ibias_det ibias_cmp gate_supply vdd 0 bias
 vmeter sink_meter ibias_sink 0
-xcore rfin xcg xcs ibias_sink vbias_cs vdd 0 lna_core
+xcore rfin xcg xcs ibias_sink vbias_cs gate_supply vdd 0 lna_core
 xdac 0 0 0 0 0 vdd vbp ibias_cs vdd 0 trim_dac
 xcsbias en settle ibias_cs xcs vbias_cs vbias_cs vbp vdd 0 cs_bias
 xbufp xcg outp ibias_bufp vdd 0 out_buffer

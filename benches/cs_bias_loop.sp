@@ -16,8 +16,8 @@ vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vcode5 code5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
 * FRONT END
-xbias en vbn vbn vbp ibias_sink ibias_cs ibias_bufp ibias_bufn ibias_det ibias_cmp vdd 0 bias
-xcore rfin xcg xcs ibias_sink vbias vdd 0 lna_core
+xbias en vbn vbn vbp ibias_sink ibias_cs ibias_bufp ibias_bufn ibias_det ibias_cmp gate_supply vdd 0 bias
+xcore rfin xcg xcs ibias_sink vbias gate_supply vdd 0 lna_core
 xdac code0 code1 code2 code3 code4 code5 vbp ibias_cs vdd 0 trim_dac
 xcsbias en settle ibias_cs xcs drive vbias vbp vdd 0 cs_bias
 xbufp xcg outp ibias_bufp vdd 0 out_buffer

@@ -74,7 +74,7 @@ def deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     lines = amplifier_lines(env, "popbalun trim search") + [
         "* OFFSET RUN COPY",
-        "xoffset_bias vdd offset_vbn offset_vbn offset_vbp 0 0 0 0 offset_ibias offset_ibias_cmp vdd 0 bias",
+        "xoffset_bias vdd offset_vbn offset_vbn offset_vbp 0 0 0 0 offset_ibias offset_ibias_cmp offset_gate_supply vdd 0 bias",
         "xoffset_detbias offset_ibias offset_pbias vdd 0 detector_bias",
         f"voffset_p offset_source_p 0 dc 0 sin({0.45 * vdd} {OFFSET_AMPLITUDE} {TONE} 0 0 0)",
         f"voffset_n offset_source_n 0 dc 0 sin({0.45 * vdd} {OFFSET_AMPLITUDE} {TONE} 0 0 180)",

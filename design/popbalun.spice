@@ -1,6 +1,6 @@
 .subckt popbalun_analog rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe decision settle vdd vss
-xbias en vbn vbn vbp ibias_sink ibias_cs ibias_bufp ibias_bufn ibias_det ibias_cmp vdd vss bias
-xcore rfin xcg xcs ibias_sink vbias_cs vdd vss lna_core
+xbias en vbn vbn vbp ibias_sink ibias_cs ibias_bufp ibias_bufn ibias_det ibias_cmp gate_supply vdd vss bias
+xcore rfin xcg xcs ibias_sink vbias_cs gate_supply vdd vss lna_core
 xdac code0 code1 code2 code3 code4 code5 vbp ibias_cs vdd vss trim_dac
 xcsbias en settle ibias_cs xcs vbias_cs vbias_cs vbp vdd vss cs_bias
 
