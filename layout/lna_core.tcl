@@ -4,8 +4,7 @@ set m1    {w 11 l 0.18 nf 20}
 set m3    {w 10 l 0.35 nf 18}
 set m1r   {w 10 l 0.18 nf 1}
 set m3d   {w 8.18 l 0.35 nf 1}
-set m2    {w 10 l 0.18 nf 36}
-set m2d   {w 14 l 0.18 nf 3}
+set m2    {w 10 l 0.15 nf 36}
 
 # res_high_po of width 0.69, 1.41, 2.85 or 5.73
 set load  {w 2.85 l 7.7}
@@ -13,13 +12,13 @@ set rdeg  {w 5.73 l 2.82}
 set rdegd {w 0.69 l 9.79}
 set rr    {w 0.69 l 23.68}
 set rtop  {w 0.69 l 6.42}
-set rb    {w 1.41 l 3.19}
+set rb    {w 1.41 l 4.55}
 
-# MIM arrays of nx by ny units, each at most 30 by 30
-set cbyp1 {w 29 l 29 nx 1 ny 2}
+# MIM arrays of nx by ny units, each at most 30 by 30 (a Cn of nx 0 is left out)
+set cbyp1 {w 29 l 29 nx 3 ny 2}
 set cbyp3 {w 29 l 29 nx 1 ny 1}
-set cc    {w 29 l 29 nx 3 ny 2}
-set cn    {w 6 l 6 nx 1 ny 1}
+set cc    {w 29 l 29 nx 2 ny 2}
+set cn    {w 6 l 6 nx 0 ny 1}
 
 # Load units from left to right: A of R1 (xcg), B of R2 (xcs), D a dummy tied to vdd
 set load_pattern {D A B B A D}
@@ -297,31 +296,23 @@ wire m3 1.6 [list $x_cg $rfin_y $rfin_x $rfin_y $rfin_x [get xcc plate 3]]
 lassign [get xm2 gate] g2_x g2_y
 wire m4 2.0 [list $g2_x $g2_y $g2_x [middle xcc bar y]]
 
-# neutralising capacitor and gate resistor beside the gate stack
-# Rb's lower pad stays above the CS source spine, which carries vss on to the diode.
-set rb_y [expr {max($g2_y - 1.0, [get xm2 source 3] + 1.5 + [dict get $rb l] / 2.0 + 1.0)}]
-res xrb $rb [expr {$g2_x + 2.0 + 1.5}] $rb_y
+# gate resistor beside the gate stack, fed from outside at its lower pad
+res xrb $rb [expr {$g2_x + 2.0 + 1.5}] [expr {$g2_y - 1.0}]
 set pad [res_via xrb top 3]
-mim xcn $cn [expr {$g2_x + 2.0 + [mim_half_width $cn]}] [expr {[lindex $pad 1] + 2.5 + [dict get $cn l] / 2.0}]
-rect m3 [expr {$g2_x - 0.3}] [expr {$g2_y - 0.4}] [expr {[lindex [get xcn plate] 0] + 0.5}] [expr {$g2_y + 0.4}]
-wire m3 0.8 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] [lindex [get xcn plate] 1]]
-rect m3 [expr {$g2_x - 0.3}] [expr {$g2_y - 0.4}] [expr {$g2_x + 0.3}] [lindex [get xcn plate] 1]
-wire m3 0.8 [list $g2_x [lindex [get xcn plate] 1] [lindex [get xcn plate] 0] [lindex [get xcn plate] 1]]
-
-# bias diode of the CS device
-# Its gate leaves on the east. On the west, the diode's gate stack, taller than M2's, would cross the
-# source join from M2 and short vbias_cs to vss.
-mos xm2d $m2d [expr {max([get xrb east], [get xcn east]) + 1.0 + [mos_half_width $m2d]}] [get xm2 cy] e
-lassign [get xm2d gate] vbias_x vbias_y
+set cn_drawn [expr {[dict get $cn nx] > 0}]
+if {$cn_drawn} {
+    mim xcn $cn [expr {$g2_x + 2.0 + [mim_half_width $cn]}] [expr {[lindex $pad 1] + 2.5 + [dict get $cn l] / 2.0}]
+    rect m3 [expr {$g2_x - 0.3}] [expr {$g2_y - 0.4}] [expr {[lindex [get xcn plate] 0] + 0.5}] [expr {$g2_y + 0.4}]
+    wire m3 0.8 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] [lindex [get xcn plate] 1]]
+    rect m3 [expr {$g2_x - 0.3}] [expr {$g2_y - 0.4}] [expr {$g2_x + 0.3}] [lindex [get xcn plate] 1]
+    wire m3 0.8 [list $g2_x [lindex [get xcn plate] 1] [lindex [get xcn plate] 0] [lindex [get xcn plate] 1]]
+} else {
+    set stack_half [expr {max(0.6, [dict get $m2 w] - 1.0) / 2.0 - 0.4}]
+    set join_y [clamp [lindex $pad 1] [expr {$g2_y - $stack_half}] [expr {$g2_y + $stack_half}]]
+    wire m3 0.8 [list $g2_x $join_y [lindex $pad 0] $join_y [lindex $pad 0] [lindex $pad 1]]
+}
 set pad [res_via xrb bottom 3]
-wire m3 0.8 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] $vbias_y $vbias_x $vbias_y]
-set drain_y [middle xm2d drain y]
-via [get xm2d cx] $drain_y 2 3 0.6 0.5
-wire m3 0.8 [list $vbias_x $vbias_y $vbias_x $drain_y [get xm2d cx] $drain_y]
-pin vbias_cs m3 $vbias_x [expr {($vbias_y + $drain_y) / 2.0}]
-rect m2 [get xm2 source 2] [get xm2 source 1] [get xm2d source 2] [get xm2 source 3]
-rect m2 [get xm2d source 0] [get xm2d source 1] [get xm2d tap 2] [get xm2d source 3]
-rect m2 [get xm2d tap 0] [get xm2d source 1] [get xm2d tap 2] [get xm2d tap 3]
+pin vbias_cs m3 {*}$pad
 
 # LOADS
 set unit_w [dict get $load w]
@@ -376,12 +367,14 @@ foreach name {xm1 xm2} bar_y [list $xcg_y $xcs_y] {
 }
 
 # xcg over M2 to the neutralising capacitor
-set xcg_end [expr {$array_right + 0.2}]
-via $xcg_end $xcg_y 2 4 0.4 0.4
-set cn_bar_y [middle xcn bar y]
-set cn_bar_x [expr {[lindex [get xcn bar] 2] - 1.0}]
-set xcg_route_y [expr {max($xcg_y, [lindex [get xcn bar] 3] + 1.0)}]
-wire m4 0.8 [list $xcg_end $xcg_y $xcg_end $xcg_route_y $cn_bar_x $xcg_route_y $cn_bar_x $cn_bar_y]
+if {$cn_drawn} {
+    set xcg_end [expr {$array_right + 0.2}]
+    via $xcg_end $xcg_y 2 4 0.4 0.4
+    set cn_bar_y [middle xcn bar y]
+    set cn_bar_x [expr {[lindex [get xcn bar] 2] - 1.0}]
+    set xcg_route_y [expr {max($xcg_y, [lindex [get xcn bar] 3] + 1.0)}]
+    wire m4 0.8 [list $xcg_end $xcg_y $xcg_end $xcg_route_y $cn_bar_x $xcg_route_y $cn_bar_x $cn_bar_y]
+}
 
 # BIAS GROUP
 # A diode-connected replica at x, level with the gate it biases, over its source resistor; returns the
@@ -436,7 +429,7 @@ pin ibias_sink m3 [expr {[get xm3d cx] - 1.0}] $vg3_top
 # VSS RAIL
 set rail_y [expr {min([lindex [get xcc plate] 1], [lindex [get xcbyp3 plate] 1], [get xrdeg south], [get xrr south], [get xrdegd south]) - 2.5}]
 set rail_left [expr {$c1_left - 1.0}]
-set rail_right [expr {max([lindex [get xcc plate] 2], [get xm2d east])}]
+set rail_right [lindex [get xcc plate] 2]
 rect m3 $rail_left [expr {$rail_y - 1.0}] $rail_right [expr {$rail_y + 1.0}]
 pin vss m3 [expr {$rail_left + 0.5}] $rail_y
 
@@ -449,7 +442,7 @@ foreach name {xrdeg xrr xrdegd} {
     wire m3 1.0 [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 0] $rail_y]
 }
 
-# transistor rings; the CS source and its diode reach the rail through the CG ring ties
+# transistor rings; the CS source reaches the rail through the CG ring ties
 set vss_top [expr {max([get xm1 tap 3], [get xm2 tap 3])}]
 rect m2 $vss_left $rail_y $vss_right $vss_top
 via [expr {($vss_left + $vss_right) / 2.0}] $rail_y 2 3 [expr {$vss_right - $vss_left - 0.2}] 1.0
