@@ -28,8 +28,9 @@ centroid.
 .. figure:: lna_core_layout.png
    :width: 100%
 
-   Layout of lna_core, 16 432 um2, from layout/plot_layout.py on the GDS that layout/lna_core.tcl
-   draws. The run ``signoff run signoff/lna_core.toml`` at commit 81d3307 passes DRC and LVS on it.
+   Layout of lna_core, 19 648 um2, from layout/plot_layout.py on the GDS that layout/lna_core.tcl
+   draws. The run ``signoff run signoff/lna_core.toml --only drc,lvs`` at commit 4b50765 passes DRC
+   and LVS on it.
 
 Ports
 -----
