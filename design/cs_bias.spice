@@ -1,7 +1,7 @@
 .subckt cs_bias en settle ibias_cs xcs drive vbias vbp vdd vss
 
 * REPLICA
-* four of M2's 10 um fingers at its length, so M2 carries ten times the replica's current
+* four of M2's 10 um fingers at its length, so M2 carries nine times the replica's current
 xreplica ibias_cs vbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 
 * DRAIN LOW-PASS
