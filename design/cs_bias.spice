@@ -5,9 +5,10 @@
 xreplica ibias_cs vbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 
 * DRAIN LOW-PASS
-* 50 kohm with 0.3 pF, near 15 ns, takes the tone on xcs down by 28
+* 50 kohm with 0.1 pF, near 5 ns, takes the tone on xcs down by 9. At 15 ns the core's path through
+* M2's drain lagged, and the bit-4 decision at ss_cold kept a trial that the settled amplitudes reject.
 xrfilter xcs setpoint vss sky130_fd_pr__res_high_po w=0.35 l=51
-xcfilter setpoint vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xcfilter setpoint vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
 * 1 uA through the filter resistor holds the replica's drain 45 to 70 mV below M2's. With the drains equal,
 * M2 off and vbias at ground also satisfy the loop, and an amplifier offset of a few mV makes that state stable.
 xoffset setpoint nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
