@@ -15,7 +15,7 @@ from popbalun.search import CODES, MID_CODE  # noqa: E402
 TONE = 300e6
 TONE_SOURCE = 0.0632  # V peak open-circuit, -20 dBm available from 50 ohm; the .ac source is 1 V
 GAIN_FREQUENCY = 1e9
-BAND = (0.3e9, 1.5e9)
+BAND = (TONE, 1.5e9)  # the tone is the first point
 BAND_POINTS = 25  # 50 MHz steps, so 1 GHz is a point
 SOURCE_RESISTANCE = 50.0
 MINIMUM_GAIN_DB = 14.0
@@ -95,16 +95,14 @@ def deck(env):
         "set appendwrite",
     ]
     # ngspice keeps every plot of a control block until the run ends, so each plot is destroyed once
-    # written. A save list stops .noise ("no data saved"), hence the delete before it.
+    # written. A save list stops .noise ("no data saved"), hence the delete before it. The tone is the
+    # band's first point, so one operating point serves both files.
     for code in range(CODES):
         lines += [f"alter vcode{bit} dc = {level}" for bit, level in enumerate(bit_levels(code, vdd))]
         lines += [
-            "save outp outn",
-            f"ac lin 1 {TONE} {TONE}",
-            "write tone.raw v(outp) v(outn)",
-            "destroy all",
-            "save rfin port source",
+            "save outp outn rfin port source",
             f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
+            "write tone.raw v(outp) v(outn)",
             "write band.raw v(outp) v(outn) v(rfin) v(port) v(source)",
             "destroy all",
             "delete all",

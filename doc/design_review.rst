@@ -216,3 +216,103 @@ unless a row says otherwise.
        and 63, on the schematic: M3 keeps 0.114 V and M1 0.106 V at worst. The outn buffer sink keeps
        0.091 V at code 63 in the crossing (design notes, Output buffers).
 
+
+Review of the drawn core
+------------------------
+
+The design with lna_core drawn and extracted was reviewed by its sign-off run on a clean clone, by the
+start-up bench on a fresh clone, by reading the netlists, layout script, benches and documents, and by
+short runs on copies of the schematic. A second review read the plan's change to the core and its bias
+by hand. The findings continue from R21, and the results are from the sign-off run of the changed
+design on the extracted core unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R21
+     - The search balanced the paths at a CS gain far below the one that cancels M1's noise. At ss_hot
+       M1 presented about 80 ohm at rfin, 7 ohm of it from a CG gate bypass of only 3.4 pF, so M1's
+       noise reaching outn was 0.43 to 0.50 of what reached outp.
+     - high
+     - Six gate-bypass units (10 pF), four Cc units, Rb of 1.3 kohm, and M2 at L = 0.15 um on the
+       drain-following bias of R22. Cn stays, at 7 by 7 um, because it gives the CS path the gain that
+       keeps the balance code inside the DAC's range at tt.
+     - The noise breakdown prints rho and the CS gain that would cancel M1's noise. At ss_hot rho at
+       1 GHz is @@RHO@@ (0.43 before). nf_1ghz: @@NF@@ dB at ss_hot (5.69 dB before), design notes,
+       Noise figure at ss_hot, attempts 4 to 6.
+   * - R22
+     - M2 at L = 0.15 um lost its trim span at code 63 because its bias diode sat at Vds = Vgs while
+       M2's drain fell with the code.
+     - high
+     - design/cs_bias.spice: a replica of four of M2's fingers whose drain a folded-cascode amplifier
+       holds at M2's drain, low-passed over 5 ns.
+     - trim_span_high at every corner: @@SPANHIGH@@ at worst. The project row cs_bias_phase_margin
+       (at least 45 degrees, loop broken between the amplifier and the replica's gate at codes 0, 32
+       and 63): @@PM@@ degrees at worst.
+   * - R23
+     - One trim run held 2.85 GB, so eight in parallel came close to the machine's 24 GB.
+     - medium
+     - Each plot is destroyed once written and only the nodes that are read are saved.
+     - The project row trim_memory (at most 600 MB): @@MEM@@ MB, with the same figures as before at
+       ss_hot.
+   * - R24
+     - The outn buffer sink kept 0.091 V over Vdsat at code 63 with ss, 85 C, 1.62 V and low
+       resistors.
+     - medium
+     - The sink and its diode at L = 0.45 um and a second bypass unit on the sink's gate.
+     - The headroom run on the schematic: 0.108 V in that case, before the change to the core.
+   * - R25
+     - The review table still read "Planned" for R7 and "Not built yet" for R10.
+     - low
+     - Both rows now give their runs.
+     - Reading.
+   * - R26
+     - Benches import one another, three near-identical ngspice runners exist, and the model bench
+       repeats trim's 64-code sweep.
+     - low
+     - Open: the testbench library in the popbalun package is the next work.
+     - duplicates; CI time.
+   * - R27
+     - The listed levers cannot make balance equal cancellation, because most of M1's 80 ohm comes from
+       its own gm and ro.
+     - high
+     - The noise budget of the change is taken from measured levers. M1 at 1.5 times its gm was not
+       tried, because the headroom run leaves the sink 0.106 V at ss_hot with low passives against the
+       0.11 V it would take.
+     - nf_1ghz and the noise breakdown, design notes, attempts 4 to 6.
+   * - R28
+     - An amplifier on one 10 uA unit would charge the gate network behind Rb too slowly after en, and
+       with en low nothing discharged vbias.
+     - high
+     - The search's new settle output keeps the replica a diode until the fourth clock edge after en,
+       250 ns before the bit-5 strobe, and an en-gated device holds vbias at ground. The CG gate bias
+       is switched off with en as well.
+     - The project row cs_bias_settling (M2's current within 0.5% over the 50 ns before the bit-5
+       strobe): @@DRIFT@@ at worst. The project row standby_current (at most 50 uA with en low):
+       @@STANDBY@@ uA at worst. bias_startup: @@BIASSTART@@ ns at worst.
+   * - R29
+     - A five-transistor amplifier cannot cover inputs from 0.5 V to vdd with its output near 0.5 to
+       0.7 V.
+     - medium
+     - An NMOS-input folded cascode with its output on the NMOS mirror.
+     - The headroom run on the schematic: at code 63 at ss_hot M2 keeps 0.076 V and the replica is
+       16 mV inside triode with the loop's gain 15 dB lower, and the span still holds. At code 0 at
+       ff_cold every device of the amplifier keeps at least 0.25 V.
+   * - R30
+     - Removing the neutralising capacitor was judged on S11 at tt, while the row binds at ss_hot.
+     - low
+     - Cn is kept at 7 by 7 um, for the balance code rather than for S11.
+     - s11 on the extracted core: @@S11@@ dB at ss_hot; ss_hot_passives_low on the schematic with the
+       layout estimate, design notes.
+   * - R31
+     - Rb tripled with four Cc units would have given Rb(Cc + Cin2) near 23 ns.
+     - low
+     - Rb is 1.3 kohm (near 10 ns). The drain low-pass is 5 ns rather than 15 ns, because at 15 ns the
+       core's path lagged and the start-up at ss_cold ended 4 codes high with 0.37 dB of imbalance.
+     - imbalance_300mhz from the start-up at every corner: @@IMB@@ dB at worst.
