@@ -20,11 +20,11 @@ xgate_n vdd gate_n 0 sky130_fd_pr__res_high_po w=0.35 l=20.5
 * BIAS
 * The reference current stands in for the constant-gm bias of the IP. The mirror has its units
 * of W 24 and L 1 at 10 uA: 5 units (50 uA) to the sink replica, and to the CS diode the fixed
-* 2.75 units (27.5 uA) with the 8 units that the DAC gives at code 32 (80 uA).
+* two units (20 uA) with the 8 units that the DAC gives at code 32 (80 uA).
 iref reference 0 10u
 xreference reference reference vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1
 xsink ibias_sink reference vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=5
-xcs_fixed vbias_cs reference vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=1 nf=2
+xcs_fixed vbias_cs reference vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=2
 xcs_code vbias_cs reference vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=8
 * The IP holds its replica's drain at M2's drain. This diode of four of M2's fingers sits at
 * Vds = Vgs instead, so M2 carries a little more than nine times its current here.

@@ -9,8 +9,8 @@ xinv4 code4 vss vss vdd vdd code_b4 sky130_fd_sc_hd__inv_1
 xinv5 code5 vss vss vdd vdd code_b5 sky130_fd_sc_hd__inv_1
 
 * BINARY-WEIGHTED SOURCES
-* LSB of W 6 and L 1 on the bias gate, a quarter of a bias unit (2.5 uA). With the fixed 2.75 units the
-* current runs from 0.26 to 1.72 times its value at code 32, so the CS gain moves by more than 20%
+* LSB of W 6 and L 1 on the bias gate, a quarter of a bias unit (2.5 uA). With the fixed two units the
+* current runs from 0.2 to 1.78 times its value at code 32, so the CS gain moves by more than 20%
 * both ways at every corner.
 xsrc0 tail0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsrc1 tail1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
