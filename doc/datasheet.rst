@@ -14,7 +14,7 @@ outputs match, and then freezes the code.
    rfin ──┬── M1 (CG) ── R1 ── vdd      xcg ── out_buffer ── outp ──┬── 1 pF (mixer)
           │   sink M3                                               └── peak_detector ──┐
           └── Cc ── M2 (CS) ── R2 ── vdd  xcs ── out_buffer ── outn ──┬── 1 pF (mixer)  │
-                    └ gate bias ← trim_dac (6 b) ← bias             └── peak_detector ──┤
+                    └ Rb ← cs_bias ← trim_dac (6 b) ← bias          └── peak_detector ──┤
                                                                                         ▼
    clk ── clock_buffer ──────────────── clock gate ── comparator (preamplifier, StrongARM)
    en ───────────────────── sar (6-bit search) ◄── decision ; code[5:0] ──► trim_dac
@@ -22,8 +22,9 @@ outputs match, and then freezes the code.
 Every analog block is a transistor-level ngspice subcircuit on the PDK's nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1. The search is synthesisable SystemVerilog, co-simulated through d_cosim
 and Verilator, and the PDK's sky130_fd_sc_hd cells buffer its outputs and gate the comparator's clock.
-lna_core (the CG and CS stages with their loads) is drawn, with the two loads interdigitated in common
-centroid.
+The CS bias holds a replica of M2 at M2's own drain voltage through a folded-cascode amplifier, so M2
+carries nine times the trim DAC's current at every code. lna_core (the CG and CS stages with their
+loads) is drawn, with the two loads interdigitated in common centroid.
 
 .. figure:: lna_core_layout.png
    :width: 100%
@@ -60,7 +61,8 @@ After en rises, the bias starts from en itself and the search counts rising edge
 Rising edges after en  Action
 =====================  ================================================================================
 0 to 2                 the reset is released through two flip-flops
-2 to 5                 wait for the bias, the input DC block, the LNA and the detectors to settle
+2 to 5                 wait for the bias, the input DC block, the LNA and the detectors to settle; the
+                       CS bias's replica is a diode until edge 4, then its amplifier takes over
 5 + 2k, k = 0 to 5     trial bit 5 - k is set, and the DAC and the CS gate bias step
 6.5 + 2k               the comparator is strobed on the falling edge
 7 + 2k                 the bit is kept while outn is still the smaller output, and the next trial is set

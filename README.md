@@ -6,12 +6,12 @@ popbalun is a wideband balun-LNA for SKY130 that calibrates its own noise cancel
  rfin ──┬── M1 (CG) ── R1 ── vdd       xcg ── out_buffer ── outp ──┬── 1 pF (mixer)
         │   sink M3                                                └── peak_detector ──┐
         └── Cc ── M2 (CS) ── R2 ── vdd  xcs ── out_buffer ── outn ──┬── 1 pF (mixer)    │
-                  └ gate bias ← trim_dac (6 b) ← bias              └── peak_detector ──┤
+                  └ Rb ← cs_bias ← trim_dac (6 b) ← bias           └── peak_detector ──┤
  clk ── clock_buffer ─────────────────────────────── clock gate ── comparator ◄─────────┘
  en ──────────────────────────────── sar (SystemVerilog, d_cosim) ◄── decision ; code[5:0] ──► trim_dac
 ```
 
-Every block is a hand-written ngspice subcircuit in `design/` on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The search is synthesisable SystemVerilog in `rtl/`, co-simulated in ngspice through d_cosim and Verilator. The kit's sky130_fd_sc_hd cells buffer the logic's outputs and gate the comparator's clock.
+Every block is a hand-written ngspice subcircuit in `design/` on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The CS bias (cs_bias) holds a replica of M2 at M2's own drain voltage through a folded-cascode amplifier, so M2 carries nine times the trim DAC's current at every code and its gain keeps following the code. The search is synthesisable SystemVerilog in `rtl/`, co-simulated in ngspice through d_cosim and Verilator. The kit's sky130_fd_sc_hd cells buffer the logic's outputs and gate the comparator's clock.
 
 ## Results
 
