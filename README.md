@@ -19,28 +19,34 @@ All figures below come from `signoff run signoff/popbalun.toml` as `.ci/run` run
 
 | Figure | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Differential gain at 1 GHz, input node to the 1 pF loads | at least 14 dB | 18.1 dB | ss_hot | trim |
-| S11, 0.3 to 1.5 GHz | at most -8 dB | -8.37 dB | ss_hot | trim |
-| Noise figure at 1 GHz after calibration | at most 5 dB | 5.69 dB (unmet, pending) | ss_hot | trim |
-| Noise figure at 1 GHz after calibration, typical (stretch) | at most 3.5 dB | 4.82 dB | tt | trim |
-| Noise figure at 1 GHz at code 32, before calibration | no limit | 3.67 to 5.79 dB | all | trim |
-| Imbalance at 300 MHz at code 32, before calibration | no limit | 0.09 to 1.59 dB | all | trim |
-| Imbalance at 300 MHz after calibration | at most 0.8 dB | 0.13 dB | ff_cold | startup |
+| Differential gain at 1 GHz, input node to the 1 pF loads | at least 14 dB | 18.6 dB | ss_hot | trim |
+| S11, 0.3 to 1.5 GHz | at most -8 dB | -8.77 dB | ss_hot | trim |
+| Noise figure at 1 GHz after calibration | at most 5 dB | 4.99 dB | ss_hot | trim |
+| Noise figure at 1 GHz after calibration, typical (stretch) | at most 3.5 dB | 3.94 dB (unmet, stretch) | tt | trim |
+| Noise figure at 1 GHz at code 32, before calibration | no limit | 3.31 to 5.29 dB | all | trim |
+| Imbalance at 300 MHz at code 32, before calibration | no limit | 0.77 to 1.74 dB | all | trim |
+| Imbalance at 300 MHz after calibration | at most 0.8 dB | 0.066 dB | ss_hot | startup |
 | Calibration time from enable | at most 2 us | 1.75 us | ss_hot | startup |
-| Differential gain at 300 MHz after calibration | at least 14 dB | 20.1 dB | ss_cold | startup |
-| Supply power | at most 40 mW | 20.1 mW | tt | startup |
-| Mismatch yield, 30 samples | at least 28 of 30 | 30 of 30 | ss_hot | trim |
-| Detector and comparator offset sigma, 30 samples | at most 2.75 mV | 2.44 mV | ss_hot | trim |
-| CS amplitude from code 32 to code 0 | at most -20% | -85.0% | ss_cold | trim |
-| CS amplitude from code 32 to code 63 | at least +20% | +22.4% | ff_cold | trim |
-| Smallest CS amplitude step between codes (project row) | above zero | +0.37% | ff_cold | trim |
+| Differential gain at 300 MHz after calibration | at least 14 dB | 20.7 dB | ss_cold | startup |
+| Supply power | at most 40 mW | 21.5 mW | tt | startup |
+| Mismatch yield, 30 samples | at least 28 of 30 | @@YIELD@@ | ss_hot | trim |
+| Detector and comparator offset sigma, 30 samples | at most 2.75 mV | @@SIGMA@@ | ss_hot | trim |
+| CS amplitude from code 32 to code 0 | at most -20% | -70.1% | tt | trim |
+| CS amplitude from code 32 to code 63 | at least +20% | +24.6% | tt | trim |
+| Smallest CS amplitude step between codes (project row) | above zero | +0.27% | tt | trim |
+| Peak memory of one trim run (project row) | at most 600 MB | 240 MB | all | trim |
 | Edwards-Sinsky mu, codes 0, 32, 63 | at least 1 | 1.15 | ss_hot | stability |
-| Bias start-up | at most 500 ns | 348 ns | ss_cold | bias_start |
+| Bias start-up | at most 500 ns | 380 ns | ss_cold | bias_start |
 | Bias loop gain | at most -3 dB | -6.2 dB | ff_cold | bias_loop |
-| IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | +0.6 dBm | tt | iip3 |
-| Noise model against the transistors, noise figure at 1 GHz | within 0.5 dB | 0.20 dB | tt | model |
+| CS bias loop phase margin, codes 0, 32, 63 (project row) | at least 45 deg | 47.5 deg | ss_cold | cs_bias_loop |
+| M2's current drift before the bit-5 strobe (project row) | at most 0.5% | 0.31% | ss_cold | startup |
+| Supply current with en low (project row) | at most 50 uA | 5.6 uA | ff_cold | standby |
+| IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | -0.6 dBm | tt | iip3 |
+| Noise model against the transistors, noise figure at 1 GHz | within 0.5 dB | 0.11 dB | tt | model |
 
-`signoff run signoff/lna_core.toml` judges the drawn core alone: DRC in KLayout and Magic and LVS pass, its area is 16432 um2, and its differential gain at 1 GHz into the buffers' input capacitance is at least 20 dB at its four corners. The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`, about 20 minutes on 8 cores). The noise model's records (noise figure against imbalance over the 64 codes, the search over 1000 mismatch draws and noise figure from 0.2 to 2 GHz) are in doc/model_records.rst (`make records-model`). The datasheet is doc/datasheet.rst.
+The figures are from the sign-off run at commit @@COMMIT@@. The noise figure row is met at ss_hot with 0.01 dB to spare, so a small change to the core or the bias can move it either way. The trim bench reaches codes 57, 48, 50 and 37 at tt, ss_hot, ss_cold and ff_cold, and the start-up 54, 44, 44 and 40.
+
+`signoff run signoff/lna_core.toml` judges the drawn core alone: DRC in KLayout and Magic and LVS pass, its area is 19648 um2, and its differential gain at 1 GHz into the buffers' input capacitance is at least 20 dB at its four corners. The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`, about 20 minutes on 8 cores). The noise model's records (noise figure against imbalance over the 64 codes, the search over 1000 mismatch draws and noise figure from 0.2 to 2 GHz) are in doc/model_records.rst (`make records-model`). The datasheet is doc/datasheet.rst.
 
 The search has its own rows, at one corner, from `make logic`:
 
