@@ -30,8 +30,7 @@ loads) is drawn, with the two loads interdigitated in common centroid.
    :width: 100%
 
    Layout of lna_core, 19 648 um2, from layout/plot_layout.py on the GDS that layout/lna_core.tcl
-   draws. The run ``signoff run signoff/lna_core.toml --only drc,lvs`` at commit 4b50765 passes DRC
-   and LVS on it.
+   draws. The run ``signoff run signoff/lna_core.toml`` at commit 074f12e passes DRC and LVS on it.
 
 Ports
 -----
@@ -113,8 +112,8 @@ Electrical characteristics
 
 The figures come from two kinds of run, named in each table's Run column:
 
-- sign-off, extracted: the sign-off run ``signoff run signoff/popbalun.toml`` on main at commit 81d3307,
-  whose circuit figures the run at commit 1f221c3 repeats, with the model's and the logic's rows;
+- sign-off, extracted: the sign-off run ``signoff run signoff/popbalun.toml`` on a clean clone at commit
+  074f12e;
 - plots, extracted: the runs of ``benches/plots.toml`` behind ``make plots`` (section Plots).
 
 In both, lna_core is extracted from its layout with parasitic capacitance, and every other block is
@@ -132,27 +131,27 @@ detector-and-comparator offset run and the search, then .ac and .noise at the re
 ==================================================  ===============  =====  ===============  =========  ==============  ===================
 Parameter                                           Min              Typ    Max              Limit      Status          Run
 ==================================================  ===============  =====  ===============  =========  ==============  ===================
-reached code                                        20 (ff_cold)     31     38 (ss_hot)      8 to 56    within          sign-off, extracted
-differential gain at 1 GHz, rfin to the loads (dB)  18.06 (ss_hot)   18.84  19.37 (ff_cold)  >= 14 dB   met             sign-off, extracted
-S11, worst from 0.3 to 1.5 GHz (dB)                 -9.54 (ff_cold)  -9.18  -8.37 (ss_hot)   <= -8 dB   met             sign-off, extracted
-noise figure at 1 GHz after trim (dB)               3.84 (ff_cold)   4.82   5.69 (ss_hot)    <= 5 dB    unmet           sign-off, extracted
-noise figure at 1 GHz after trim, tt only (dB)                       4.82                    <= 3.5 dB  unmet, stretch  sign-off, extracted
-noise figure at 1 GHz before trim, code 32 (dB)     3.67 (ff_cold)   4.81   5.79 (ss_hot)    none                       sign-off, extracted
-imbalance at 300 MHz after trim, .ac (dB)           0.015 (ss_hot)   0.042  0.098 (ff_cold)  none                       sign-off, extracted
-imbalance at 300 MHz before trim, code 32 (dB)      0.089 (tt)       0.089  1.59 (ff_cold)   none                       sign-off, extracted
-CS amplitude change, code 32 to 0 (%)               -86.7 (ss_hot)   -86.6  -85.0 (ss_cold)  <= -20 %   met             sign-off, extracted
-CS amplitude change, code 32 to 63 (%)              22.4 (ff_cold)   32.8   32.8 (ss_hot)    >= 20 %    met             sign-off, extracted
-smallest rise of the CS amplitude per code (%)      0.37 (ff_cold)   0.57   0.57 (tt)        >= 0.01 %  met             sign-off, extracted
+reached code                                        38 (ff_cold)     57     57 (tt)          8 to 56    one code above  sign-off, extracted
+differential gain at 1 GHz, rfin to the loads (dB)  18.62 (ss_hot)   19.66  20.23 (ff_cold)  >= 14 dB   met             sign-off, extracted
+S11, worst from 0.3 to 1.5 GHz (dB)                 -10.24 (ff_cold) -9.52  -8.77 (ss_hot)   <= -8 dB   met             sign-off, extracted
+noise figure at 1 GHz after trim (dB)               3.22 (ff_cold)   3.94   4.99 (ss_hot)    <= 5 dB    met             sign-off, extracted
+noise figure at 1 GHz after trim, tt only (dB)                       3.94                    <= 3.5 dB  unmet, stretch  sign-off, extracted
+noise figure at 1 GHz before trim, code 32 (dB)     3.31 (ff_cold)   4.30   5.29 (ss_hot)    none                       sign-off, extracted
+imbalance at 300 MHz after trim, .ac (dB)           0.006 (ss_hot)   0.042  0.042 (tt)       none                       sign-off, extracted
+imbalance at 300 MHz before trim, code 32 (dB)      0.77 (ff_cold)   1.74   1.74 (ss_cold)   none                       sign-off, extracted
+CS amplitude change, code 32 to 0 (%)               -74.2 (ff_cold)  -70.1  -70.1 (tt)       <= -20 %   met             sign-off, extracted
+CS amplitude change, code 32 to 63 (%)              24.6 (tt)        24.6   33.6 (ss_cold)   >= 20 %    met             sign-off, extracted
+smallest rise of the CS amplitude per code (%)      0.12 (ss_hot)    0.27   0.58 (ss_cold)   >= 0.01 %  met             sign-off, extracted
 ==================================================  ===============  =====  ===============  =========  ==============  ===================
 
 The 8 to 56 range of the reached code is a design target that leaves trim range at both ends. It is
-not a locked row. The noise figure row is missed at ss_hot after three recorded attempts, as the design
-notes give under Noise figure at ss_hot, and it stays printed as unmet.
+not a locked row. At tt the balance sits at code 57, one code above it, as the design notes give under
+Balance at code 57 at typical on the extracted core. The noise figure row is met at ss_hot with
+0.015 dB to spare.
 
 Note that the search sets balance, not the lowest noise figure. Cancelling the CG noise at 1 GHz needs
-more CS gain than balancing the amplitudes at 300 MHz does. At ss_hot the search raises the code to 38
-and the noise figure falls by 0.10 dB, while at ff_cold it lowers the code to 20 and the noise figure
-rises by 0.17 dB.
+more CS gain than balancing the amplitudes at 300 MHz does, and at every corner the balance code lies
+above 32, so the search lowers the noise figure by 0.10 to 0.36 dB against code 32.
 
 Across the band at the reached code (response testbench, tt and ss_hot only, on a 10 MHz grid):
 
@@ -176,17 +175,20 @@ d_cosim; amplitudes are the 300 MHz fundamentals after done):
 ===================================================  ================  ======  ===============  ==============  ======  ===================
 Parameter                                            Min               Typ     Max              Limit           Status  Run
 ===================================================  ================  ======  ===============  ==============  ======  ===================
-reached code                                         19 (ff_cold)      29      35 (ss_hot)                              sign-off, extracted
-imbalance at 300 MHz after calibration (dB)          0.015 (ss_hot)    0.048   0.127 (ff_cold)  <= 0.8 dB       met     sign-off, extracted
+reached code                                         40 (ff_cold)      54      54 (tt)                                  sign-off, extracted
+imbalance at 300 MHz after calibration (dB)          0.013 (ff_cold)   0.014   0.066 (ss_hot)   <= 0.8 dB       met     sign-off, extracted
 calibration time from en (us)                        1.7504 (ff_cold)  1.7505  1.7507 (ss_hot)  <= 2 us         met     sign-off, extracted
-differential gain at 300 MHz after calibration (dB)  20.13 (ss_cold)   20.60   20.60 (tt)       >= 14 dB        met     sign-off, extracted
-supply power after calibration (mW)                  13.5 (ss_cold)    20.1    23.3 (ff_cold)   <= 40 mW at tt  met     sign-off, extracted
+differential gain at 300 MHz after calibration (dB)  20.69 (ss_cold)   21.36   21.43 (ff_cold)  >= 14 dB        met     sign-off, extracted
+supply power after calibration (mW)                  14.0 (ss_cold)    21.5    24.1 (ff_cold)   <= 40 mW at tt  met     sign-off, extracted
+change of M2's current in the 50 ns before the       0.027 (tt)        0.027   0.31 (ss_cold)   <= 0.5 %        met     sign-off, extracted
+bit-5 strobe (%)
 ===================================================  ================  ======  ===============  ==============  ======  ===================
 
-The power limit is set at typical only. The start-up's codes lie 1 to 3 below trim's, because trim
-searches on small-signal amplitudes and the start-up on the -20 dBm tone, at which the ratio of the two
-paths' gains differs from the small-signal ratio by about 0.2 dB (design notes, Trim against start-up
-code).
+The power limit is set at typical only. The start-up's codes lie 3 to 6 below trim's at tt, ss_hot and
+ss_cold and 2 above at ff_cold. Trim searches on
+small-signal amplitudes and the start-up on the -20 dBm tone, at which the two paths' gains differ from
+the small-signal ratio by about 0.2 dB (design notes, Trim against start-up code), and M2's current
+still lags each code step a little at the strobe (design notes, Settling after a code step).
 
 Mismatch, 30 fixed-seed samples at ss_hot (trim testbench: each sample's own 64-code sweep, offset run
 and search):
@@ -195,14 +197,17 @@ and search):
 Parameter                                          Result             Limit        Status  Run
 =================================================  =================  ===========  ======  ===================
 samples within the gain and 0.8 dB imbalance rows  30 of 30           at least 28  met     sign-off, extracted
-detector-and-comparator offset, sigma              2.44 mV            <= 2.75 mV   met     sign-off, extracted
-imbalance at 300 MHz after the search              0.004 to 0.247 dB                       sign-off, extracted
-imbalance at 300 MHz before the search, code 32    0.43 to 0.97 dB                         sign-off, extracted
-reached code                                       34 to 41                                sign-off, extracted
-differential gain at 1 GHz                         17.67 to 18.36 dB                       sign-off, extracted
-noise figure at 1 GHz after the search             5.63 to 5.78 dB                         sign-off, extracted
-noise figure at 1 GHz before the search, code 32   5.70 to 5.89 dB                         sign-off, extracted
+detector-and-comparator offset, sigma              2.46 mV            <= 2.75 mV   met     sign-off, extracted
+imbalance at 300 MHz after the search              0.005 to 0.254 dB                       sign-off, extracted
+imbalance at 300 MHz before the search, code 32    1.10 to 1.81 dB                         sign-off, extracted
+reached code                                       43 to 52                                sign-off, extracted
+differential gain at 1 GHz                         18.05 to 18.88 dB                       sign-off, extracted
+noise figure at 1 GHz after the search             4.91 to 5.15 dB                         sign-off, extracted
+noise figure at 1 GHz before the search, code 32   5.16 to 5.38 dB                         sign-off, extracted
 =================================================  =================  ===========  ======  ===================
+
+The specification judges the noise figure at the corners, not over the samples. Over the 30 samples at
+ss_hot it exceeds 5 dB in some of them, by up to 0.15 dB.
 
 Stability, bias and linearity (mu is the least from 10 MHz to 10 GHz, and the IIP3 testbench sends two
 tones of -30 dBm at 1 and 1.01 GHz):
@@ -210,22 +215,26 @@ tones of -30 dBm at 1 and 1.01 GHz):
 ==============================================  ==============  =====  ===============  =========  ============  ===================
 Parameter                                       Min             Typ    Max              Limit      Status        Run
 ==============================================  ==============  =====  ===============  =========  ============  ===================
-Edwards-Sinsky mu, codes 0, 32 and 63           1.150 (ss_hot)  1.168  1.216 (ff_cold)  >= 1       met           sign-off, extracted
-bias start-up from en (ns)                      229 (ff_cold)   274    348 (ss_cold)    <= 500 ns  met           sign-off, extracted
+Edwards-Sinsky mu, codes 0, 32 and 63           1.149 (ss_hot)  1.167  1.214 (ff_cold)  >= 1       met           sign-off, extracted
+bias start-up from en (ns)                      247 (ff_cold)   300    380 (ss_cold)    <= 500 ns  met           sign-off, extracted
 loop gain of the bias's positive feedback (dB)  -6.40 (ss_hot)  -6.28  -6.22 (ff_cold)  <= -3 dB   met           sign-off, extracted
-IIP3 at 1 GHz, code 32, tt only (dBm)                           +0.6                    >= -8 dBm  met, stretch  sign-off, extracted
+phase margin of the CS bias loop, codes 0, 32,  47.5 (ss_cold)  56.1   56.1 (tt)        >= 45      met           sign-off, extracted
+and 63 (degrees)
+supply current with en low (uA)                 1.8 (ss_cold)   4.9    5.6 (ff_cold)    <= 50 uA   met           sign-off, extracted
+IIP3 at 1 GHz, code 32, tt only (dBm)                           -0.6                    >= -8 dBm  met, stretch  sign-off, extracted
 ==============================================  ==============  =====  ===============  =========  ============  ===================
 
-Open rows
----------
+Open items
+----------
 
-This row of the specification is not met and stands in the project's pending list:
+Every row of the specification is met. Two items of the project's own stand in its pending list:
 
-=====================================================  =================  ====================================
-Row                                                    Figure             Reason
-=====================================================  =================  ====================================
-noise figure at 1 GHz after calibration, at most 5 dB  5.69 dB at ss_hot  missed after three recorded attempts
-=====================================================  =================  ====================================
+- At ss_hot_passives_low (ss, 1.62 V, 85 C, resistors and capacitors low), a crossing outside the
+  sign-off corners, the CS amplitude spans +19.96% from code 32 to code 63 and its top step falls by
+  0.14% (schematic with the layout estimate), because M2 leaves saturation at code 63.
+- The CS bias loop also holds in a latched state with vbias near 1 V and M2 in triode. The start-up
+  avoids it through the replica's diode phase, and the static testbenches reach the regulated state by a
+  nodeset. A detector that returns the replica to its diode connection is not built.
 
 Noise model
 -----------
@@ -233,12 +242,13 @@ Noise model
 The Python model of errors and noise (popbalun/model.py) sums the noise-factor terms of the CG device,
 the sink, the CS device with Rb, both loads and the residual of path-gain mismatch, and adds the buffers
 by Friis. Its parameters come from block runs of the ``model`` testbench at the same corner and code. In
-the sign-off run at commit 1f221c3 at tt it reads 4.63 dB against the transistors' 4.82 dB at the code the search reaches
-(31), an error of 0.20 dB against the 0.5 dB limit. The model has no capacitances, so it reads low
+the sign-off run at commit 074f12e at tt it reads 3.83 dB against the transistors' 3.94 dB at the code
+the search reaches (57), an error of 0.11 dB against the 0.5 dB limit. The model has no capacitances, so it reads low
 toward the band edges.
 
 The model's records are made by ``make records-model`` on lna_core's schematic, and doc/model_records.rst
-gives each command:
+gives each command. They were made on the design before the CS bias block and the redrawn core (commit
+2c5f351) and have not been rerun:
 
 - Over the 64 codes at tt the model's noise figure falls from 5.44 dB at code 0 to 4.63 dB at the
   reached code, and the transistors' from 6.16 to 4.83 dB.
@@ -253,7 +263,7 @@ Calibration logic
 -----------------
 
 The search is checked at one corner by its own testbenches (``logic`` and ``flow`` in the sign-off run at
-commit 1f221c3):
+commit 074f12e):
 
 ================================================================  ======  =========
 Figure                                                            Limit   Result
@@ -262,7 +272,7 @@ failed checks of the Verilator testbench                          0       0
 outputs left unknown in the Icarus reset test                     0       0
 violations after the stock OpenROAD flow on sky130hd              0       0
 worst setup slack, slow and fast Liberty, 5% derate (ns)          >= 0    9.99
-worst hold slack, slow and fast Liberty, 5% derate (ns)           >= 0    0.096
+worst hold slack, slow and fast Liberty, 5% derate (ns)           >= 0    0.098
 ================================================================  ======  =========
 
 The flow's own LVS target fails as installed and is not run, so the routed search has no LVS.

@@ -224,7 +224,7 @@ The design with lna_core drawn and extracted was reviewed by its sign-off run on
 start-up bench on a fresh clone, by reading the netlists, layout script, benches and documents, and by
 short runs on copies of the schematic. A second review read the plan's change to the core and its bias
 by hand. The findings continue from R21, and the results are from the sign-off run of the changed
-design on the extracted core unless a row says otherwise.
+design at commit 074f12e on the extracted core unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,8 @@ design on the extracted core unless a row says otherwise.
        drain-following bias of R22. Cn stays, at 7 by 7 um, because it gives the CS path the gain that
        keeps the balance code inside the DAC's range at tt.
      - The noise breakdown prints rho and the CS gain that would cancel M1's noise. At ss_hot rho at
-       1 GHz is @@RHO@@ (0.43 before). nf_1ghz: @@NF@@ dB at ss_hot (5.69 dB before), design notes,
+       1 GHz is 0.43 in the noise breakdown on the schematic with the layout estimate (0.43 to 0.44
+       before): the balance is still far from cancellation. nf_1ghz: 4.99 dB at ss_hot, met (5.69 dB before), design notes,
        Noise figure at ss_hot, attempts 4 to 6.
    * - R22
      - M2 at L = 0.15 um lost its trim span at code 63 because its bias diode sat at Vds = Vgs while
@@ -252,14 +253,14 @@ design on the extracted core unless a row says otherwise.
      - high
      - design/cs_bias.spice: a replica of four of M2's fingers whose drain a folded-cascode amplifier
        holds at M2's drain, low-passed over 5 ns.
-     - trim_span_high at every corner: @@SPANHIGH@@ at worst. The project row cs_bias_phase_margin
+     - trim_span_high at every corner: +24.6% at worst (tt). The project row cs_bias_phase_margin
        (at least 45 degrees, loop broken between the amplifier and the replica's gate at codes 0, 32
-       and 63): @@PM@@ degrees at worst.
+       and 63): 47.5 degrees at worst (ss_cold).
    * - R23
      - One trim run held 2.85 GB, so eight in parallel came close to the machine's 24 GB.
      - medium
      - Each plot is destroyed once written and only the nodes that are read are saved.
-     - The project row trim_memory (at most 600 MB): @@MEM@@ MB, with the same figures as before at
+     - The project row trim_memory (at most 600 MB): 240 MB, with the same figures as before at
        ss_hot.
    * - R24
      - The outn buffer sink kept 0.091 V over Vdsat at code 63 with ss, 85 C, 1.62 V and low
@@ -294,8 +295,8 @@ design on the extracted core unless a row says otherwise.
        250 ns before the bit-5 strobe, and an en-gated device holds vbias at ground. The CG gate bias
        is switched off with en as well.
      - The project row cs_bias_settling (M2's current within 0.5% over the 50 ns before the bit-5
-       strobe): @@DRIFT@@ at worst. The project row standby_current (at most 50 uA with en low):
-       @@STANDBY@@ uA at worst. bias_startup: @@BIASSTART@@ ns at worst.
+       strobe): 0.31% at worst (ss_cold). The project row standby_current (at most 50 uA with en low):
+       5.6 uA at worst (ff_cold). bias_startup: 380 ns at worst (ss_cold).
    * - R29
      - A five-transistor amplifier cannot cover inputs from 0.5 V to vdd with its output near 0.5 to
        0.7 V.
@@ -308,11 +309,11 @@ design on the extracted core unless a row says otherwise.
      - Removing the neutralising capacitor was judged on S11 at tt, while the row binds at ss_hot.
      - low
      - Cn is kept at 7 by 7 um, for the balance code rather than for S11.
-     - s11 on the extracted core: @@S11@@ dB at ss_hot; ss_hot_passives_low on the schematic with the
+     - s11 on the extracted core: -8.77 dB at ss_hot; ss_hot_passives_low on the schematic with the
        layout estimate, design notes.
    * - R31
      - Rb tripled with four Cc units would have given Rb(Cc + Cin2) near 23 ns.
      - low
      - Rb is 1.3 kohm (near 10 ns). The drain low-pass is 5 ns rather than 15 ns, because at 15 ns the
        core's path lagged and the start-up at ss_cold ended 4 codes high with 0.37 dB of imbalance.
-     - imbalance_300mhz from the start-up at every corner: @@IMB@@ dB at worst.
+     - imbalance_300mhz from the start-up at every corner: 0.066 dB at worst (ss_hot); trim and start-up codes in the design notes.

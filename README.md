@@ -29,11 +29,11 @@ All figures below come from `signoff run signoff/popbalun.toml` as `.ci/run` run
 | Calibration time from enable | at most 2 us | 1.75 us | ss_hot | startup |
 | Differential gain at 300 MHz after calibration | at least 14 dB | 20.7 dB | ss_cold | startup |
 | Supply power | at most 40 mW | 21.5 mW | tt | startup |
-| Mismatch yield, 30 samples | at least 28 of 30 | @@YIELD@@ | ss_hot | trim |
-| Detector and comparator offset sigma, 30 samples | at most 2.75 mV | @@SIGMA@@ | ss_hot | trim |
+| Mismatch yield, 30 samples | at least 28 of 30 | 30 of 30 | ss_hot | trim |
+| Detector and comparator offset sigma, 30 samples | at most 2.75 mV | 2.46 mV | ss_hot | trim |
 | CS amplitude from code 32 to code 0 | at most -20% | -70.1% | tt | trim |
 | CS amplitude from code 32 to code 63 | at least +20% | +24.6% | tt | trim |
-| Smallest CS amplitude step between codes (project row) | above zero | +0.27% | tt | trim |
+| Smallest CS amplitude step between codes (project row) | above zero | +0.12% | ss_hot | trim |
 | Peak memory of one trim run (project row) | at most 600 MB | 240 MB | all | trim |
 | Edwards-Sinsky mu, codes 0, 32, 63 | at least 1 | 1.15 | ss_hot | stability |
 | Bias start-up | at most 500 ns | 380 ns | ss_cold | bias_start |
@@ -44,9 +44,9 @@ All figures below come from `signoff run signoff/popbalun.toml` as `.ci/run` run
 | IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | -0.6 dBm | tt | iip3 |
 | Noise model against the transistors, noise figure at 1 GHz | within 0.5 dB | 0.11 dB | tt | model |
 
-The figures are from the sign-off run at commit @@COMMIT@@. The noise figure row is met at ss_hot with 0.01 dB to spare, so a small change to the core or the bias can move it either way. The trim bench reaches codes 57, 48, 50 and 37 at tt, ss_hot, ss_cold and ff_cold, and the start-up 54, 44, 44 and 40.
+The figures are from the sign-off run at commit 074f12e. The noise figure row is met at ss_hot with 0.015 dB to spare, so a small change to the core or the bias can move it either way. The trim bench reaches codes 57, 48, 50 and 38 at tt, ss_hot, ss_cold and ff_cold, and the start-up 54, 44, 44 and 40.
 
-`signoff run signoff/lna_core.toml` judges the drawn core alone: DRC in KLayout and Magic and LVS pass, its area is 19648 um2, and its differential gain at 1 GHz into the buffers' input capacitance is at least 20 dB at its four corners. The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`, about 20 minutes on 8 cores). The noise model's records (noise figure against imbalance over the 64 codes, the search over 1000 mismatch draws and noise figure from 0.2 to 2 GHz) are in doc/model_records.rst (`make records-model`). The datasheet is doc/datasheet.rst.
+`signoff run signoff/lna_core.toml` judges the drawn core alone: DRC in KLayout and Magic and LVS pass, its area is 19648 um2, and its differential gain at 1 GHz into the buffers' input capacitance is at least 20 dB at its four corners. The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`, about 20 minutes on 8 cores). The noise model's records (noise figure against imbalance over the 64 codes, the search over 1000 mismatch draws and noise figure from 0.2 to 2 GHz) are in doc/model_records.rst (`make records-model`). Both record files were made on the design before the CS bias block and the redrawn core (commits 81d3307 and 2c5f351) and have not been rerun since. The attempts on the noise figure, with their runs at the four corners and at ss_hot_passives_low, are in doc/design_notes.rst. The datasheet is doc/datasheet.rst.
 
 The search has its own rows, at one corner, from `make logic`:
 
