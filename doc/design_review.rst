@@ -267,7 +267,7 @@ design at commit 074f12e on the extracted core unless a row says otherwise.
        resistors.
      - medium
      - The sink and its diode at L = 0.45 um and a second bypass unit on the sink's gate.
-     - The headroom run on the schematic: 0.108 V in that case, before the change to the core.
+     - The headroom run on the schematic at commit 074f12e: 0.123 V in that case.
    * - R25
      - The review table still read "Planned" for R7 and "Not built yet" for R10.
      - low
@@ -302,9 +302,9 @@ design at commit 074f12e on the extracted core unless a row says otherwise.
        0.7 V.
      - medium
      - An NMOS-input folded cascode with its output on the NMOS mirror.
-     - The headroom run on the schematic: at code 63 at ss_hot M2 keeps 0.076 V and the replica is
-       16 mV inside triode with the loop's gain 15 dB lower, and the span still holds. At code 0 at
-       ff_cold every device of the amplifier keeps at least 0.25 V.
+     - The headroom run on the schematic at commit 074f12e: at code 63 at ss_hot M2 keeps 0.083 V and
+       the replica is 11 mV inside triode, and the span still holds. At code 0 at ff_cold every device
+       of the amplifier keeps at least 0.2 V.
    * - R30
      - Removing the neutralising capacitor was judged on S11 at tt, while the row binds at ss_hot.
      - low
