@@ -158,16 +158,16 @@ Across the band at the reached code (response testbench, tt and ss_hot only, on 
 ==============================================  =====  ======  ================================  ================
 Parameter                                       tt     ss_hot  Row of the specification          Run
 ==============================================  =====  ======  ================================  ================
-differential gain at 0.2 GHz (dB)               21.04  20.97                                     plots, extracted
-differential gain at 2 GHz (dB)                 14.84  13.35                                     plots, extracted
--3 dB frequency from the gain at 0.1 GHz (GHz)  1.19   1.00                                      plots, extracted
-S11, worst from 0.2 to 2 GHz (dB)               -7.70  -6.97   none, its band is 0.3 to 1.5 GHz  plots, extracted
-noise figure, least from 0.2 to 2 GHz (dB)      4.77   5.56    none, its point is 1 GHz          plots, extracted
-noise figure, greatest from 0.2 to 2 GHz (dB)   5.54   6.72    none, its point is 1 GHz          plots, extracted
+differential gain at 0.2 GHz (dB)               21.97  21.90                                     plots, extracted
+differential gain at 2 GHz (dB)                 15.80  13.84                                     plots, extracted
+-3 dB frequency from the gain at 0.1 GHz (GHz)  1.19   0.94                                      plots, extracted
+S11, worst from 0.2 to 2 GHz (dB)               -8.02  -7.34   none, its band is 0.3 to 1.5 GHz  plots, extracted
+noise figure, least from 0.2 to 2 GHz (dB)      3.88   4.83    none, its point is 1 GHz          plots, extracted
+noise figure, greatest from 0.2 to 2 GHz (dB)   4.73   6.03    none, its point is 1 GHz          plots, extracted
 ==============================================  =====  ======  ================================  ================
 
 The specification holds gain and noise figure at 1 GHz and S11 from 0.3 to 1.5 GHz only. Toward 2 GHz
-the gain falls below 14 dB at ss_hot, and S11 rises above -8 dB at both corners.
+the gain falls below 14 dB at ss_hot, and S11 rises above -8 dB at ss_hot (-8.02 dB at worst at tt).
 
 Whole circuit, start-up transient (supply and en edges, the 10 MHz clock and the tone, the search through
 d_cosim; amplitudes are the 300 MHz fundamentals after done):
@@ -286,9 +286,11 @@ one testbench at one corner: ``signoff sim benches/plots.toml response --corner 
 ``--corner ss_hot`` (trim's search, then .ac and .noise sweeps at the code it reaches), and
 ``signoff sim benches/plots.toml startup --corner tt``. Each run's folder is under build/check/plots.
 
-The plot runs repeat the sign-off's figures. The response runs reach codes 31 and 38 at tt and ss_hot,
+The plot runs repeat the sign-off's figures. The response runs reach codes 57 and 48 at tt and ss_hot,
 as the sign-off's trim does, with the same gain, S11 and noise figure at 1 GHz, and the startup run at tt
-reaches code 29 with the same imbalance (0.048 dB) and calibration time.
+reaches code 54 with the same imbalance (0.014 dB) and calibration time. The plots were drawn from these
+runs, whose circuits and testbenches are those of the sign-off run at 074f12e, with the cs_bias cell
+added to benches/plots.toml.
 
 .. figure:: gain_s11.png
    :width: 80%
@@ -313,6 +315,6 @@ reaches code 29 with the same imbalance (0.048 dB) and calibration time.
    :width: 80%
 
    Start-up at tt: en, done, the code and both outputs, from the whole-circuit transient with the search
-   in d_cosim, and the last 10 ns of both outputs. The code reads 48 for less than 50 ps at 1.05 us,
-   between bit 4 rising and bit 5 falling. done rises to 0.46 V while vdd ramps, before en. Run: startup
+   in d_cosim, and the last 10 ns of both outputs. The code reads 60 for less than 50 ps at 1.45 us,
+   between bit 2 rising and bit 3 falling. done rises to 0.46 V while vdd ramps, before en. Run: startup
    testbench of benches/plots.toml at tt, extracted core.
