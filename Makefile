@@ -64,7 +64,7 @@ records-model: all
 # PLOTS
 # the datasheet's figures, from runs of benches/plots.toml on the extracted core, one bench and corner at a time
 PLOT_RUNS := build/check/plots
-PLOT_INPUTS := benches/plots.toml $(wildcard design/*.spice) $(SAR_SRC) layout/lna_core.tcl
+PLOT_INPUTS := benches/plots.toml $(wildcard design/*.spice) $(SAR_SRC) $(wildcard layout/*.tcl)
 PLOTS := doc/gain_s11.png doc/noise_figure.png doc/trim_characteristic.png doc/startup.png
 
 plots: $(PLOTS)

@@ -25,79 +25,9 @@ set load_pattern {D A B B A D}
 
 set gds_file build/layout/lna_core.gds
 
-# GEOMETRY
-proc grid {value} {
-    expr {round($value * 200) / 200.0}
-}
+source layout/common.tcl
 
-proc clamp {value low high} {
-    expr {min(max($value, $low), $high)}
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc wire {layer width points} {
-    set half [expr {$width / 2.0}]
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-    }
-}
-
-# Cuts from metal "bottom" up to metal "top" over one region, with landing metal around each.
-proc via {x y bottom top {width 0.32} {height 0.32}} {
-    set half_x [expr {max($width, 0.32) / 2.0}]
-    set half_y [expr {max($height, 0.32) / 2.0}]
-    for {set level $bottom} {$level <= $top} {incr level} {
-        rect m$level [expr {$x - $half_x - 0.06}] [expr {$y - $half_y - 0.06}] \
-            [expr {$x + $half_x + 0.06}] [expr {$y + $half_y + 0.06}]
-    }
-    for {set level $bottom} {$level < $top} {incr level} {
-        rect via$level [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-    }
-}
-
-proc pin {name layer x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
-}
-
-# Places a generated device with its centre at (x, y) and returns the centre.
-proc place {name device parameters x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$parameters
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move e [grid [expr {$x - ($x1 + $x2) / 2.0}]]um
-    move n [grid [expr {$y - ($y1 + $y2) / 2.0}]]um
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    return [list [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]]]
-}
-
-# The generator stretches and snaps the finger pitch of multi-finger devices, so it is measured
-# on two throwaway devices of two and three fingers.
-proc finger_pitch {parameters} {
-    if {[dict get $parameters nf] == 1} {
-        return [expr {[dict get $parameters l] + 0.29}]
-    }
-    foreach fingers {2 3} {
-        dict set parameters nf $fingers
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__nfet_01v8 probe$fingers {*}$parameters
-        select cell probe$fingers
-        lassign [box values] x1 y1 x2 y2
-        set width($fingers) [expr {$x2 - $x1}]
-        delete
-    }
-    return [grid [expr {$width(3) - $width(2)}]]
-}
-
+# TRANSISTOR
 # NMOS with its own guard ring. Even stripes are the source, odd ones the drain. Metal 2 strips
 # run from the drains up to a drain spine above the ring and from the sources down to a source
 # spine below it. Each strip covers only the half of its stripe nearest its spine, so that no
@@ -153,61 +83,6 @@ proc mos {name parameters x y gate_side {gate_top 3}} {
         west [expr {$cx - $ring_x - 0.9}] east [expr {$cx + $ring_x + 0.9}]]
 }
 
-# res_high_po stripes side by side, each with its own end pads in metal 1.
-proc res {name parameters x y {count 1}} {
-    set w [dict get $parameters w]
-    set l [dict get $parameters l]
-    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
-    lassign [place $name $model [list l $l nx $count] $x $y] cx cy
-    set pitch [expr {$w + 0.48}]
-    set stripes {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend stripes [expr {$cx + ($i - ($count - 1) / 2.0) * $pitch}]
-    }
-    set ring_x [expr {($count * $pitch - 0.48) / 2.0 + 0.565}]
-    set ring_y [expr {$l / 2.0 + 2.645}]
-    set ::device($name) [dict create cx $cx cy $cy stripes $stripes pad_width [expr {$w - 0.3}] \
-        top [expr {$cy + $l / 2.0 + 1.0}] bottom [expr {$cy - $l / 2.0 - 1.0}] \
-        west [expr {$cx - $ring_x - 0.3}] east [expr {$cx + $ring_x + 0.3}] \
-        north [expr {$cy + $ring_y + 0.3}] south [expr {$cy - $ring_y - 0.3}]]
-}
-
-# Via stack on one end pad of a resistor stripe.
-proc res_via {name end top {stripe 0}} {
-    set x [lindex [dict get $::device($name) stripes] $stripe]
-    set y [dict get $::device($name) $end]
-    via $x $y 1 $top [dict get $::device($name) pad_width] 1.2
-    return [list $x $y]
-}
-
-# The generator joins the top plates of a column and the bottom-plate contacts beside it. Here the
-# bottom plates are joined in metal 3 under the whole array, and the columns' top plates go up to
-# a metal 4 bar above it. The bar runs 2.5 um past the array on each side, so that vias from
-# metal 3 land clear of the MIM's spacing to other metal 3.
-proc mim {name parameters x y} {
-    set w [dict get $parameters w]
-    set l [dict get $parameters l]
-    set nx [dict get $parameters nx]
-    set ny [dict get $parameters ny]
-    lassign [place $name sky130_fd_pr__cap_mim_m3_1 $parameters $x $y] cx cy
-    set dx [expr {$w + 3.06}]
-    set dy [expr {$l + 1.6}]
-    set first [expr {$cx - 0.73 - ($nx - 1) * $dx / 2.0}]
-    set last [expr {$first + ($nx - 1) * $dx}]
-    set top [expr {$cy + $ny * $dy / 2.0}]
-    set plate_half [expr {($ny - 1) * $dy / 2.0 + $l / 2.0 + 0.2}]
-    set plate [list [expr {$first - $w / 2.0 - 0.2}] [expr {$cy - $plate_half}] [expr {$last + $w / 2.0 + 1.66}] [expr {$cy + $plate_half}]]
-    rect m3 {*}$plate
-    set bar [list [expr {[lindex $plate 0] - 2.5}] [expr {$top + 0.6}] [expr {[lindex $plate 2] + 2.5}] [expr {$top + 1.6}]]
-    rect m4 {*}$bar
-    for {set column 0} {$column < $nx} {incr column} {
-        set xc [expr {$first + $column * $dx}]
-        rect m4 [expr {$xc - $w / 4.0}] [expr {$cy + $plate_half - 1.2}] [expr {$xc + $w / 4.0}] [expr {$top + 0.7}]
-    }
-    set ::device($name) [dict create cx $cx cy $cy plate $plate bar $bar \
-        west [expr {[lindex $bar 0]}] east [expr {[lindex $bar 2]}] north [lindex $bar 3] south [lindex $plate 1]]
-}
-
 # Half extents of a transistor with its spines and gate stack, before it is placed.
 proc mos_half_width {parameters} {
     expr {[dict get $parameters nf] * [finger_pitch $parameters] / 2.0 + 0.57 + 0.9}
@@ -217,39 +92,8 @@ proc mos_half_height {parameters} {
     expr {[dict get $parameters w] / 2.0 + 0.785 + 1.3}
 }
 
-proc mim_half_width {parameters} {
-    dict with parameters {
-        expr {(($nx - 1) * ($w + 3.06) + $w + 1.86) / 2.0}
-    }
-}
-
-proc mim_half_height {parameters} {
-    dict with parameters {
-        expr {$ny * ($l + 1.6) / 2.0}
-    }
-}
-
-proc get {name key {index {}}} {
-    set value [dict get $::device($name) $key]
-    if {$index ne {}} {
-        return [lindex $value $index]
-    }
-    return $value
-}
-
-proc middle {name key axis} {
-    set box [get $name $key]
-    if {$axis eq "x"} {
-        return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
-    }
-    return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
-}
-
 # START
-drc off
-units microns
-snap internal
-cellname rename (UNNAMED) lna_core
+begin_cell lna_core
 
 # CG GROUP
 mos xm1 $m1 0 0 w
@@ -457,7 +301,4 @@ foreach name {xm1r xm3d} {
 pin rfin m3 $rfin_x $rfin_y
 
 # OUTPUT
-select top cell
-file mkdir [file dirname $gds_file]
-gds write $gds_file
-quit -noprompt
+write_cell $gds_file

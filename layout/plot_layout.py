@@ -1,10 +1,10 @@
 import klayout.db as db
 import klayout.lay as lay
 
-# Run as "klayout -zz -r layout/plot_layout.py -rd gds=IN -rd png=OUT", which defines gds and png.
-GDS = globals().get("gds", "build/layout/lna_core.gds")
-PNG = globals().get("png", "doc/lna_core_layout.png")
-CELL = "lna_core"
+# Run as "klayout -zz -r layout/plot_layout.py -rd gds=IN -rd cell=CELL -rd png=OUT", which defines the three.
+GDS = globals()["gds"]
+CELL = globals()["cell"]
+PNG = globals()["png"]
 WIDTH = 1200
 
 # GDS layer, fill colour and stipple (index into KLayout's own patterns)

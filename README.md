@@ -94,7 +94,7 @@ This builds the same environment and passes the tests of the measurement code:
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit per block, and popbalun.spice, which wires them |
-| layout/ | the Magic Tcl script that draws lna_core (`make layout`), and its plot |
+| layout/ | one Magic Tcl script a drawn block on shared procedures (`make layout`), and their plots |
 | rtl/ | the search and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration and SDC for the search, and the script that runs it |
 | benches/ | ngspice decks and Python bench scripts |
