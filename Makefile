@@ -39,9 +39,11 @@ logic: $(VENV)/done
 	signoff sim $(CONFIG) logic --corner tt
 	signoff sim $(CONFIG) flow --corner tt
 
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
 	signoff run $(CONFIG)
-	signoff run signoff/lna_core.toml
+	for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 
 # RECORDS
 # crossings, headroom, noise breakdown and the cold mismatch runs, outside CI; writes doc/corners.rst
@@ -69,12 +71,12 @@ PLOTS := doc/gain_s11.png doc/noise_figure.png doc/trim_characteristic.png doc/s
 
 plots: $(PLOTS)
 
-$(PLOT_RUNS)/response-%.done: benches/response.py benches/trim.py $(PLOT_INPUTS) | all
-	python3 benches/plotting.py response $*
+$(PLOT_RUNS)/response-%.done: benches/response.py $(wildcard popbalun/*.py) $(PLOT_INPUTS) | all
+	python3 -m popbalun.plots response $*
 	touch $@
 
 $(PLOT_RUNS)/startup-%.done: benches/startup.sp benches/startup.py $(PLOT_INPUTS) | all
-	python3 benches/plotting.py startup $*
+	python3 -m popbalun.plots startup $*
 	touch $@
 
 doc/gain_s11.png: benches/plot_gain_s11.py $(PLOT_RUNS)/response-tt.done $(PLOT_RUNS)/response-ss_hot.done

@@ -8,12 +8,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from popbalun import imbalance_db, search  # noqa: E402
-from popbalun import model  # noqa: E402
+from popbalun import imbalance_db, model, search, testbench  # noqa: E402
+from popbalun.block_runs import evaluate  # noqa: E402
 from popbalun.search import CODES, MID_CODE  # noqa: E402
-from trim import TONE_SOURCE  # noqa: E402
+from popbalun.testbench import GAIN_FREQUENCY  # noqa: E402
 
 OUTPUT = ROOT / "build" / "records"
 DOCUMENT = ROOT / "doc" / "model_records.rst"
@@ -36,14 +35,19 @@ def command_line(label, bench, corner, samples):
 
 # BENCHES UNDER SIGNOFF
 
+def reached_code(env):
+    """Code that the search reaches on the 64-code .ac amplitudes, without comparator offset, and the amplitudes."""
+    amplitude_p, amplitude_n = testbench.small_signal_amplitudes(env)
+    return search(amplitude_p, amplitude_n).code, amplitude_p, amplitude_n
+
+
 def codes():
-    import model as bench
-    env = bench.trim.environment()
+    env = testbench.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    reached, amplitude_p, amplitude_n = bench.reached_code(env, folder)
+    reached, amplitude_p, amplitude_n = reached_code(env)
     rows = []
     for code in range(CODES):
-        p, nf_model, nf_transistor = bench.evaluate(env, folder, code, [bench.FREQUENCY])[0]
+        p, nf_model, nf_transistor = evaluate(env, folder, code, [GAIN_FREQUENCY])[0]
         rows.append({"code": code, "imbalance_db": 20 * math.log10(amplitude_p[code] / amplitude_n[code]),
                      "nf_model_db": nf_model, "nf_transistor_db": nf_transistor,
                      "path_mismatch_db": model.imbalance_db(p)})
@@ -55,18 +59,15 @@ def codes():
 
 
 def ratio():
-    import model as bench
-    env = bench.trim.environment()
-    _, amplitude_p, amplitude_n = bench.reached_code(env, Path(env["SIGNOFF_DIR"]))
+    _, amplitude_p, amplitude_n = reached_code(testbench.environment())
     print(f"ratio_mid_db = {20 * math.log10(amplitude_p[MID_CODE] / amplitude_n[MID_CODE]):.6g}")
 
 
 def band():
-    import model as bench
-    env = bench.trim.environment()
+    env = testbench.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    reached, _, _ = bench.reached_code(env, folder)
-    results = bench.evaluate(env, folder, reached, list(BAND))
+    reached, _, _ = reached_code(env)
+    results = evaluate(env, folder, reached, list(BAND))
     rows = [{"frequency_ghz": frequency / 1e9, "nf_model_db": nf_model, "nf_transistor_db": nf_transistor}
             for frequency, (_, nf_model, nf_transistor) in zip(BAND, results)]
     (folder / RESULT).write_text(json.dumps({"reached": reached, "rows": rows}))
@@ -100,9 +101,9 @@ def ratio_sigma(corner):
 
 def mismatch_draws(record, sigma_db):
     random = np.random.default_rng(SEED)
-    # .ac amplitudes are for a 1 V source; the offset is in volts at the -20 dBm tone
-    amplitude_p = np.array(record["amplitude_p"]) * TONE_SOURCE
-    amplitude_n = np.array(record["amplitude_n"]) * TONE_SOURCE
+    # amplitudes at the -20 dBm tone, so the offset is in the same volts
+    amplitude_p = np.array(record["amplitude_p"])
+    amplitude_n = np.array(record["amplitude_n"])
     imbalances, reached = [], []
     for _ in range(DRAWS):
         ratio = 10 ** (random.normal(0, sigma_db) / 20)
@@ -189,4 +190,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    testbench.run_bench("model_records", main)

@@ -1,17 +1,15 @@
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import trim  # noqa: E402
-from popbalun import read_plot, read_raw, search  # noqa: E402
+from popbalun import read_plot, search  # noqa: E402
 from popbalun.breakdown import cancelling_gain, noise_contributions, noise_terms, transfer_ratio  # noqa: E402
-from popbalun.search import CODES  # noqa: E402
+from popbalun.ngspice import simulate  # noqa: E402
+from popbalun.testbench import GAIN_FREQUENCY, TONE, amplifier_lines, code_lines, environment, kelvin  # noqa: E402
+from popbalun.testbench import run_bench, small_signal_amplitudes  # noqa: E402
 
 # Source paths as the schematic names them; an extracted core falls into "other".
 GROUPS = {
@@ -29,39 +27,15 @@ GROUPS = {
 }
 
 
-def run(folder, name, lines):
-    (folder / f"{name}.sp").write_text("\n".join(lines + [".endc", ".end", ""]))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "error" in log.lower():
-        sys.exit(f"noise_breakdown: ngspice failed, see {folder / name}.log")
-
-
-def code_lines(code, vdd):
-    return [f"alter vcode{bit} dc = {level}" for bit, level in enumerate(trim.bit_levels(code, vdd))]
-
-
-def small_signal_amplitudes(env, folder):
-    """outp and outn at 300 MHz over the 64 codes from .ac, as trim takes them."""
-    vdd = float(env["SIGNOFF_VDD"])
-    (folder / "ac_tone.raw").unlink(missing_ok=True)
-    sweep = trim.amplifier_lines(env, "popbalun small-signal sweep") + [".control", "set filetype=binary", "set appendwrite"]
-    for code in range(CODES):
-        sweep += code_lines(code, vdd) + [f"ac lin 1 {trim.TONE} {trim.TONE}", "write ac_tone.raw v(outp) v(outn)"]
-    run(folder, "sweep", sweep)
-    plots = read_raw(folder / "ac_tone.raw")
-    if len(plots) != CODES:
-        sys.exit(f"noise_breakdown: ac_tone.raw holds {len(plots)} plots, not {CODES}")
-    return (np.array([abs(plot.value_at("v(outp)", trim.TONE)) for plot in plots]),
-            np.array([abs(plot.value_at("v(outn)", trim.TONE)) for plot in plots]))
+def run(folder, name, lines, outputs=()):
+    simulate(folder, name, "\n".join(lines + [".endc", ".end", ""]), outputs)
 
 
 # CANCELLATION
 # rho is v(outn)/v(outp) for an AC current across M1's channel, with the input source at ac 0. It is 1 at
 # 0 deg at full cancellation, where the differential output carries none of M1's noise, and a negative
 # phase means outn lags outp. The probe's direction drops out of the ratio.
-CANCELLATION_FREQUENCIES = {"300mhz": trim.TONE, "1ghz": trim.GAIN_FREQUENCY}
+CANCELLATION_FREQUENCIES = {"300mhz": TONE, "1ghz": GAIN_FREQUENCY}
 SWEEP = (0.1e9, 1.5e9, 15)  # 100 MHz steps, so both frequencies are points
 M1_PROBE = "im1_probe xdut.xcg rfin dc 0 ac 0"
 PATH_VECTORS = "v(xdut.xcs) v(xdut.xcg) v(rfin) v(outp) v(outn)"
@@ -71,34 +45,31 @@ def cancellation(env, folder, code):
     """AC plots at the code with the input source driven, then with only the probe across M1."""
     vdd = float(env["SIGNOFF_VDD"])
     sweep = f"ac lin {SWEEP[2]} {SWEEP[0]} {SWEEP[1]}"
-    for name in ["signal.raw", "injection.raw"]:
-        (folder / name).unlink(missing_ok=True)
-
-    lines = trim.amplifier_lines(env, "popbalun cancellation ratio") + [M1_PROBE, ".control", "set filetype=binary"]
+    lines = amplifier_lines(env, "popbalun cancellation ratio") + [M1_PROBE, ".control", "set filetype=binary"]
     lines += code_lines(code, vdd)
     lines += [sweep, f"write signal.raw {PATH_VECTORS}", "destroy all"]
     lines += ["alter @vsource[acmag] = 0", "alter @im1_probe[acmag] = 1"]
     lines += [sweep, f"write injection.raw {PATH_VECTORS}"]
-    run(folder, "cancellation", lines)
+    run(folder, "cancellation", lines, ["signal.raw", "injection.raw"])
     return read_plot(folder / "signal.raw", "ac"), read_plot(folder / "injection.raw", "ac")
 
 
 def main():
-    env = trim.environment()
+    env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    temperature = float(env["SIGNOFF_TEMP"]) + 273.15
-    amplifier = trim.amplifier_lines(env, "popbalun noise breakdown")
+    temperature = kelvin(env)
+    amplifier = amplifier_lines(env, "popbalun noise breakdown")
 
     # CODE THE SEARCH REACHES
     # without comparator offset, from the 300 MHz amplitudes as in trim
-    code = search(*small_signal_amplitudes(env, folder)).code
+    code = search(*small_signal_amplitudes(env)).code
 
     # CONTRIBUTIONS AT THAT CODE
     noise = amplifier + [".control", *code_lines(code, vdd),
-                         f"noise v(outp,outn) vsource lin 1 {trim.GAIN_FREQUENCY} {trim.GAIN_FREQUENCY} 1",
+                         f"noise v(outp,outn) vsource lin 1 {GAIN_FREQUENCY} {GAIN_FREQUENCY} 1",
                          "print all > contributions.txt"]
-    run(folder, "noise", noise)
+    run(folder, "noise", noise, ["contributions.txt"])
     contributions = noise_contributions((folder / "contributions.txt").read_text())
     terms = noise_terms(contributions, "rsource", temperature, GROUPS)
 
@@ -129,4 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    run_bench("noise_breakdown", main)

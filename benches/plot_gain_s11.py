@@ -8,28 +8,22 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import NullFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import plotting  # noqa: E402
+from popbalun import plots  # noqa: E402
 from popbalun import read_plot, s11_db  # noqa: E402
 
-COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red"}
-
-
 def main():
-    if len(sys.argv) != 2:
-        plotting.fail("usage: plot_gain_s11.py OUTPUT.png")
+    output_path = plots.output_path("plot_gain_s11.py")
     figure, (gain_axes, s11_axes) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.6))
 
-    for corner, colour in COLOURS.items():
-        figures = plotting.figures("response", corner)
-        plotting.agree(figures, "sweep_gain_1ghz_db", "gain_db", 0.01, "gain at 1 GHz")
-        plot = read_plot(plotting.run_folder("response", corner) / "response.raw", "ac")
+    for corner, colour, figures, folder in plots.response_runs("sweep_gain_1ghz_db", "gain_db", "gain at 1 GHz"):
+        plot = read_plot(folder / "response.raw", "ac")
         frequency = plot.scale.real / 1e9
         output = plot.vector("v(outp)") - plot.vector("v(outn)")
         gain_db = 20 * np.log10(np.abs(output) / np.abs(plot.vector("v(rfin)")))
         reflection_db = s11_db(plot.vector("v(source)"), plot.vector("v(port)"))
-        label = f"{plotting.CORNERS[corner][0]}, code {figures['code']:.0f}"
+        label = f"{plots.CORNERS[corner][0]}, code {figures['code']:.0f}"
         gain_axes.plot(frequency, gain_db, color=colour, label=label)
         s11_axes.plot(frequency, reflection_db, color=colour, label=label)
 
@@ -47,8 +41,7 @@ def main():
     for axes in (gain_axes, s11_axes):
         axes.grid(True, which="both", color="0.85")
         axes.legend(fontsize=8)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    plotting.save(figure, sys.argv[1])
+    plots.save(figure, output_path)
 
 
 if __name__ == "__main__":

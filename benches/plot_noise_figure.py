@@ -6,31 +6,24 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import NullFormatter  # noqa: E402
-import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import plotting  # noqa: E402
-import trim  # noqa: E402
+from popbalun import plots  # noqa: E402
+from popbalun import testbench  # noqa: E402
 from popbalun import noise_figure_from_spectra, read_plot  # noqa: E402
 
-COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red"}
-
-
 def main():
-    if len(sys.argv) != 2:
-        plotting.fail("usage: plot_noise_figure.py OUTPUT.png")
+    output_path = plots.output_path("plot_noise_figure.py")
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
 
-    for corner, colour in COLOURS.items():
-        figures = plotting.figures("response", corner)
-        plotting.agree(figures, "sweep_nf_1ghz_db", "nf_db", 0.01, "noise figure at 1 GHz")
-        label, temperature, _ = plotting.CORNERS[corner]
-        plot = read_plot(plotting.run_folder("response", corner) / "response_noise.raw", "noise spectral")
+    for corner, colour, figures, folder in plots.response_runs("sweep_nf_1ghz_db", "nf_db", "noise figure at 1 GHz"):
+        label, temperature, _ = plots.CORNERS[corner]
+        plot = read_plot(folder / "response_noise.raw", "noise spectral")
         frequency = plot.scale.real
         output = plot.vector("onoise_spectrum").real
         source = plot.vector("inoise_spectrum").real
-        noise_figure = [noise_figure_from_spectra(output[index], source[index], trim.SOURCE_RESISTANCE,
+        noise_figure = [noise_figure_from_spectra(output[index], source[index], testbench.SOURCE_RESISTANCE,
                                                   temperature + 273.15) for index in range(frequency.size)]
         axes.plot(frequency / 1e9, noise_figure, color=colour, label=f"{label}, code {figures['code']:.0f}")
 
@@ -46,8 +39,7 @@ def main():
     axes.set_ylabel("noise figure, 290 K source (dB)")
     axes.grid(True, which="both", color="0.85")
     axes.legend(fontsize=8)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    plotting.save(figure, sys.argv[1])
+    plots.save(figure, output_path)
 
 
 if __name__ == "__main__":

@@ -7,9 +7,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import plotting  # noqa: E402
+from popbalun import plots  # noqa: E402
 from popbalun import read_plot  # noqa: E402
 
 CORNER = "tt"
@@ -17,22 +17,21 @@ ZOOM = 10e-3  # us
 
 
 def main():
-    if len(sys.argv) != 2:
-        plotting.fail("usage: plot_startup.py OUTPUT.png")
-    figures = plotting.figures("startup", CORNER)
-    label, _, vdd = plotting.CORNERS[CORNER]
-    plot = read_plot(plotting.run_folder("startup", CORNER) / "startup.raw", "transient")
+    output_path = plots.output_path("plot_startup.py")
+    figures = plots.figures("startup", CORNER)
+    label, _, vdd = plots.CORNERS[CORNER]
+    plot = read_plot(plots.run_folder("startup", CORNER) / "startup.raw", "transient")
     time = plot.scale.real * 1e6
 
     bits = [plot.vector(f"v(xdut.code{bit})").real > vdd / 2 for bit in range(6)]
     code = sum(bit.astype(int) << index for index, bit in enumerate(bits))
     if code[-1] != figures["code"]:
-        plotting.fail(f"the final code in the raw file is {code[-1]}, the run printed {figures['code']:.0f}")
+        plots.fail(f"the final code in the raw file is {code[-1]}, the run printed {figures['code']:.0f}")
     done = plot.vector("v(done)").real
     enable = plot.vector("v(en)").real
     high = np.flatnonzero(done > vdd / 2)
     if high.size == 0:
-        plotting.fail("done never rises in the raw file")
+        plots.fail("done never rises in the raw file")
     done_time = time[high[0]]
 
     figure, (logic_axes, code_axes, output_axes, zoom_axes) = plt.subplots(
@@ -79,8 +78,7 @@ def main():
         axes.grid(True, color="0.9")
     logic_axes.set_title(f"{label}: done {figures['cal_time_us']:.2f} us after en, "
                          f"{figures['imbalance_db']:.2f} dB imbalance", fontsize=9)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    plotting.save(figure, sys.argv[1])
+    plots.save(figure, output_path)
 
 
 if __name__ == "__main__":

@@ -7,27 +7,24 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import plotting  # noqa: E402
-import trim  # noqa: E402
+from popbalun import plots  # noqa: E402
+from popbalun import testbench  # noqa: E402
 from popbalun import CODES, MID_CODE, search  # noqa: E402
 
 CORNER = "tt"
 
 
 def main():
-    if len(sys.argv) != 2:
-        plotting.fail("usage: plot_trim.py OUTPUT.png")
-    figures = plotting.figures("response", CORNER)
-    tone = trim.per_code(plotting.run_folder("response", CORNER), "tone.raw")
-    amplitude_p = trim.TONE_SOURCE * np.array([abs(plot.value_at("v(outp)", trim.TONE)) for plot in tone])
-    amplitude_n = trim.TONE_SOURCE * np.array([abs(plot.value_at("v(outn)", trim.TONE)) for plot in tone])
+    output_path = plots.output_path("plot_trim.py")
+    figures = plots.figures("response", CORNER)
+    amplitude_p, amplitude_n = testbench.tone_amplitudes(plots.run_folder("response", CORNER))
 
     # The search is replayed on the same amplitudes with the offset that the run measured.
     result = search(amplitude_p, amplitude_n, figures["offset_mv"] / 1e3)
     if result.code != figures["code"]:
-        plotting.fail(f"the replayed search reaches code {result.code}, the run printed {figures['code']:.0f}")
+        plots.fail(f"the replayed search reaches code {result.code}, the run printed {figures['code']:.0f}")
 
     codes = np.arange(CODES)
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
@@ -39,15 +36,14 @@ def main():
                  label=f"reached code {result.code}, {result.imbalance_db:.2f} dB apart")
     axes.axvline(MID_CODE, color="0.75", linestyle=":", label=f"code {MID_CODE}, {result.imbalance_untrimmed_db:.2f} dB apart")
 
-    axes.set_title(plotting.CORNERS[CORNER][0], fontsize=9)
+    axes.set_title(plots.CORNERS[CORNER][0], fontsize=9)
     axes.set_xlim(0, CODES - 1)
     axes.set_xticks(range(0, CODES, 8))
     axes.set_xlabel("trim code")
     axes.set_ylabel("300 MHz amplitude, .ac at -20 dBm (mV peak)")
     axes.grid(True, color="0.85")
     axes.legend(fontsize=8, loc="lower right")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    plotting.save(figure, sys.argv[1])
+    plots.save(figure, output_path)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,12 @@
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import trim  # noqa: E402
-from popbalun import noise_figure_from_spectra, read_plot, worst_s11_db  # noqa: E402
+from popbalun import MeasurementError, noise_figure_from_spectra, read_plot, testbench, worst_s11_db  # noqa: E402
+from popbalun.ngspice import simulate  # noqa: E402
 from popbalun.raw import point_index  # noqa: E402
 
 RESPONSE = (0.1e9, 3e9)
@@ -23,9 +20,9 @@ def points(band):
 
 def sweep_deck(env, code):
     vdd = float(env["SIGNOFF_VDD"])
-    lines = trim.amplifier_lines(env, "popbalun response at the reached code")
+    lines = testbench.amplifier_lines(env, "popbalun response at the reached code")
     lines += [".control", "set filetype=binary"]
-    lines += [f"alter vcode{bit} dc = {level}" for bit, level in enumerate(trim.bit_levels(code, vdd))]
+    lines += testbench.code_lines(code, vdd)
     lines += [
         f"ac lin {points(RESPONSE)} {RESPONSE[0]} {RESPONSE[1]}",
         "write response.raw v(outp) v(outn) v(rfin) v(port) v(source)",
@@ -38,17 +35,6 @@ def sweep_deck(env, code):
     return "\n".join(lines)
 
 
-def run_sweep(folder, text):
-    (folder / "response.sp").write_text(text)
-    for name in ["response.raw", "response_noise.raw"]:
-        (folder / name).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "response.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "response.log").write_text(log)
-    if result.returncode != 0 or "error" in log.lower():
-        sys.exit(f"response: ngspice failed, see {folder / 'response.log'}")
-
-
 def sweep_figures(folder, temperature):
     response = read_plot(folder / "response.raw", "ac")
     noise = read_plot(folder / "response_noise.raw", "noise spectral")
@@ -56,45 +42,44 @@ def sweep_figures(folder, temperature):
     output = response.vector("v(outp)") - response.vector("v(outn)")
     gain_db = 20 * np.log10(np.abs(output) / np.abs(response.vector("v(rfin)")))
     source, port = response.vector("v(source)"), response.vector("v(port)")
-    noise_figure = np.array([noise_figure_from_spectra(output_noise, input_noise, trim.SOURCE_RESISTANCE, temperature)
+    noise_figure = np.array([noise_figure_from_spectra(output_noise, input_noise, testbench.SOURCE_RESISTANCE, temperature)
                              for output_noise, input_noise in zip(noise.vector("onoise_spectrum").real,
                                                                   noise.vector("inoise_spectrum").real)])
 
     # -3 dB point from the gain at the low end of the sweep, interpolated on the grid
     below = np.flatnonzero(gain_db < gain_db[0] - 3)
     if below.size == 0 or below[0] == 0:
-        sys.exit("response: the gain does not fall by 3 dB inside the sweep")
+        raise MeasurementError("the gain does not fall by 3 dB inside the sweep")
     upper = below[0]
     bandwidth = np.interp(gain_db[0] - 3, gain_db[[upper, upper - 1]], frequency[[upper, upper - 1]])
 
     return {
-        "sweep_gain_1ghz_db": gain_db[point_index(frequency, trim.GAIN_FREQUENCY)],
+        "sweep_gain_1ghz_db": gain_db[point_index(frequency, testbench.GAIN_FREQUENCY)],
         "sweep_gain_low_db": gain_db[point_index(frequency, NOISE[0])],
         "sweep_gain_high_db": gain_db[point_index(frequency, NOISE[1])],
         "sweep_bandwidth_ghz": bandwidth / 1e9,
-        "sweep_s11_band_db": worst_s11_db(frequency, source, port, *trim.BAND),
+        "sweep_s11_band_db": worst_s11_db(frequency, source, port, *testbench.BAND),
         "sweep_s11_wide_db": worst_s11_db(frequency, source, port, *NOISE),
-        "sweep_nf_1ghz_db": noise_figure[point_index(noise.scale.real, trim.GAIN_FREQUENCY)],
+        "sweep_nf_1ghz_db": noise_figure[point_index(noise.scale.real, testbench.GAIN_FREQUENCY)],
         "sweep_nf_least_db": float(np.min(noise_figure)),
         "sweep_nf_greatest_db": float(np.max(noise_figure)),
     }
 
 
 def main():
-    env = trim.environment()
+    env = testbench.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    temperature = float(env["SIGNOFF_TEMP"]) + 273.15
+    temperature = testbench.kelvin(env)
 
     # trim's own search first, so the sweeps sit at the code it reaches
-    offset = trim.offset_from_log(trim.run_ngspice(folder, trim.deck(env)))
-    searched = trim.figures(folder, temperature, offset)
-    run_sweep(folder, sweep_deck(env, searched["code"]))
+    offset = testbench.run_trim(env)
+    searched = testbench.trim_figures(folder, temperature, offset)
+    simulate(folder, "response", sweep_deck(env, searched["code"]), ["response.raw", "response_noise.raw"])
 
     results = {name: searched[name] for name in ["code", "gain_db", "s11_db", "nf_db", "imbalance_db", "offset_mv"]}
     results.update(sweep_figures(folder, temperature))
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    return results
 
 
 if __name__ == "__main__":
-    main()
+    testbench.run_bench("response", main)

@@ -1,48 +1,36 @@
-import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import trim  # noqa: E402
-from noise_breakdown import small_signal_amplitudes  # noqa: E402
-from popbalun import imbalance_db, read_plot, search, tone_amplitude  # noqa: E402
+from popbalun import imbalance_db, read_plot, search, testbench, tone_amplitude  # noqa: E402
+from popbalun.ngspice import simulate  # noqa: E402
 from popbalun.search import BITS  # noqa: E402
 
 # The search emulated on the 300 MHz fundamentals of a transient with a static code, at the start-up's
 # -20 dBm and at -40 dBm, beside trim's small-signal search. Where the two tones reach the same code and
 # the small-signal search another, the paths' compression at -20 dBm is not the cause.
 LEVELS = {"20dbm": 0.0632, "40dbm": 0.00632}  # V peak open-circuit from 50 ohm
-WINDOW = (80e-9, 80e-9 + 20 / trim.TONE)
+WINDOW = (80e-9, 80e-9 + 20 / testbench.TONE)
 
 
 def amplitudes(env, folder, code, source_peak):
     vdd = float(env["SIGNOFF_VDD"])
-    lines = trim.amplifier_lines(env, "popbalun large-signal balance")
-    lines = [line.replace("vsource source 0 dc 0 ac 1", f"vsource source 0 dc 0 sin(0 {source_peak} {trim.TONE})")
+    lines = testbench.amplifier_lines(env, "popbalun large-signal balance")
+    lines = [line.replace("vsource source 0 dc 0 ac 1", f"vsource source 0 dc 0 sin(0 {source_peak} {testbench.TONE})")
              for line in lines]
-    lines += [".control", *[f"alter vcode{bit} dc = {level}" for bit, level in enumerate(trim.bit_levels(code, vdd))],
+    lines += [".control", *testbench.code_lines(code, vdd),
               f"tran 20p {WINDOW[1]:.4g} 0 20p", "set filetype=binary", "write tone.raw v(outp) v(outn)", ".endc", ".end", ""]
-    (folder / "tone.sp").write_text("\n".join(lines))
-    (folder / "tone.raw").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "tone.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "tone.log").write_text(log)
-    if result.returncode != 0 or "error" in log.lower():
-        sys.exit(f"tone_balance: ngspice failed, see {folder / 'tone.log'}")
+    simulate(folder, "tone", "\n".join(lines), ["tone.raw"])
     plot = read_plot(folder / "tone.raw", "transient")
     time = plot.scale.real
-    return tuple(tone_amplitude(time, plot.vector(name).real, trim.TONE, *WINDOW) for name in ("v(outp)", "v(outn)"))
+    return tuple(tone_amplitude(time, plot.vector(name).real, testbench.TONE, *WINDOW) for name in ("v(outp)", "v(outn)"))
 
 
 def main():
-    env = trim.environment()
+    env = testbench.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    small_p, small_n = small_signal_amplitudes(env, folder)
+    small_p, small_n = testbench.small_signal_amplitudes(env)
     small_code = search(small_p, small_n).code
     print(f"code_small_signal = {small_code}")
 
@@ -66,4 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    testbench.run_bench("tone_balance", main)

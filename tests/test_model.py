@@ -1,15 +1,14 @@
 import dataclasses
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
 
 from popbalun import MeasurementError
+from popbalun.block_runs import device_lines
 from popbalun.model import (BOLTZMANN, SOURCE_RESISTANCE, Parameters, cs_term_classic, gains, imbalance_db,
                             noise_factor, noise_terms)
-
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+from popbalun.ngspice import echoed
 
 T0 = 290.0
 KT0 = 4 * BOLTZMANN * T0
@@ -138,30 +137,22 @@ def test_missing_or_garbled_parameter_fails(name, value, message):
         Parameters.from_figures(values)
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", BENCH)
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
-
-
-def test_bench_reads_its_values_and_fails_on_a_garbled_line():
-    bench = load_bench()
+def test_echoed_values_are_read_and_a_garbled_line_fails():
     log = "Note: chatter\nmodel_value gm1 1.8e-02\nmodel_value v_rfin 0.6\n"
-    assert bench.values_from_log(log, "blocks") == {"gm1": 0.018, "v_rfin": 0.6}
-    for garbled in ["model_value gm1 1.8e-0x", "model_value gm1", "model_value gm1 nan"]:
-        with pytest.raises(SystemExit):
-            bench.values_from_log(garbled, "blocks")
+    assert echoed(log, "model_value") == {"gm1": 0.018, "v_rfin": 0.6}
+    for garbled in ["model_value gm1 1.8e-0x", "model_value gm1", "model_value gm1 nan",
+                    "model_value gm1 1\nmodel_value gm1 2"]:
+        with pytest.raises(MeasurementError):
+            echoed(garbled, "model_value")
 
 
-def test_bench_needs_every_device_of_the_core(tmp_path):
-    bench = load_bench()
+def test_block_runs_need_every_device_of_the_core(tmp_path):
     schematic = Path(__file__).resolve().parent.parent / "design" / "lna_core.spice"
-    devices = bench.device_lines(schematic)
+    devices = device_lines(schematic)
     assert devices["xm2"].startswith("sky130_fd_pr__nfet_01v8 w=")
     assert devices["xrb"].startswith("sky130_fd_pr__res_high_po ")
 
     damaged = tmp_path / "lna_core.spice"
     damaged.write_text("\n".join(line for line in schematic.read_text().splitlines() if not line.startswith("xrb ")))
-    with pytest.raises(SystemExit, match="no xrb"):
-        bench.device_lines(damaged)
+    with pytest.raises(MeasurementError, match="no xrb"):
+        device_lines(damaged)

@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 
 CONFIG = "benches/plots.toml"
 RUNS = Path("build") / "check" / "plots"
@@ -22,6 +21,7 @@ CORNERS = {
     "tt": ("tt, 1.8 V, 27 C", 27.0, 1.8),
     "ss_hot": ("ss_hot, 1.62 V, 85 C", 85.0, 1.62),
 }
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red"}
 RUN_NOTE = "signoff sim benches/plots.toml, extracted lna_core, other blocks schematic"
 
 
@@ -73,7 +73,22 @@ def agree(figures, swept, searched, tolerance, what):
         fail(f"the sweep's {what} ({figures[swept]:g}) differs from trim's ({figures[searched]:g})")
 
 
+def output_path(script):
+    if len(sys.argv) != 2:
+        fail(f"usage: {script} OUTPUT.png")
+    return sys.argv[1]
+
+
+def response_runs(swept, searched, what):
+    """Each corner's response run with its colour, once its sweep agrees with trim's own figure."""
+    for corner, colour in COLOURS.items():
+        found = figures("response", corner)
+        agree(found, swept, searched, 0.01, what)
+        yield corner, colour, found, run_folder("response", corner)
+
+
 def save(figure, path):
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.text(0.99, 0.005, RUN_NOTE, ha="right", va="bottom", fontsize=7, color="0.4")
     image = io.BytesIO()
     figure.savefig(image, format="png", dpi=100)
@@ -84,5 +99,5 @@ def save(figure, path):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3 or sys.argv[1] not in FIGURES or sys.argv[2] not in CORNERS:
-        fail(f"usage: plotting.py {'|'.join(FIGURES)} {'|'.join(CORNERS)}")
+        fail(f"usage: python3 -m popbalun.plots {'|'.join(FIGURES)} {'|'.join(CORNERS)}")
     simulate(*sys.argv[1:])
