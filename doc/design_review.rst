@@ -277,8 +277,13 @@ design at commit 074f12e on the extracted core unless a row says otherwise.
      - Benches import one another, three near-identical ngspice runners exist, and the model bench
        repeats trim's 64-code sweep.
      - low
-     - Open: the testbench library in the popbalun package is the next work.
-     - duplicates; CI time.
+     - The amplifier testbench, the trim deck and its readers, the model's block runs, the plot runs
+       and one ngspice runner are in the popbalun package (testbench, block_runs, plots, ngspice).
+       Every bench is a thin script on them and imports no other bench. The model bench takes its
+       64-code amplitudes from its own run of the trim deck.
+     - duplicates at commit 7458872 finds no runner pair (one pair is left, the two SystemVerilog
+       testbenches' reset sequences). trim and model at tt on the refactored package print the figures
+       of the sign-off run at 074f12e (code 57, 19.66 dB, 3.94 dB, model agreement 0.109 dB).
    * - R27
      - The listed levers cannot make balance equal cancellation, because most of M1's 80 ohm comes from
        its own gm and ro.

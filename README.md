@@ -98,7 +98,7 @@ This builds the same environment and passes the tests of the measurement code:
 | rtl/ | the search and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration and SDC for the search, and the script that runs it |
 | benches/ | ngspice decks and Python bench scripts |
-| popbalun/ | Python measurement code (raw files, noise figure, tones, S-parameters, search emulation) and the noise model |
+| popbalun/ | Python measurement code (raw files, noise figure, tones, S-parameters, search emulation), the noise model, and the testbench library that the benches share (the amplifier testbench and trim deck, the model's block runs, the ngspice runner, the plot runs) |
 | signoff/ | the limits, the configurations of the whole IP and of the drawn core, and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | datasheet and its plots, design review, design notes, the corner records and the model's records |
