@@ -39,7 +39,7 @@ logic: $(VENV)/done
 	signoff sim $(CONFIG) logic --corner tt
 	signoff sim $(CONFIG) flow --corner tt
 
-BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
 
 signoff: all
 	signoff run $(CONFIG)
@@ -66,7 +66,7 @@ records-model: all
 # PLOTS
 # the datasheet's figures, from runs of benches/plots.toml on the extracted core, one bench and corner at a time
 PLOT_RUNS := build/check/plots
-PLOT_INPUTS := benches/plots.toml $(wildcard design/*.spice) $(SAR_SRC) $(wildcard layout/*.tcl)
+PLOT_INPUTS := benches/plots.toml signoff/popbalun.cells.toml $(wildcard design/*.spice) $(SAR_SRC) $(wildcard layout/*.tcl)
 PLOTS := doc/gain_s11.png doc/noise_figure.png doc/trim_characteristic.png doc/startup.png
 
 plots: $(PLOTS)
