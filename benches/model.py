@@ -18,15 +18,15 @@ def main():
 
     # TRIM DECK
     # the code that trim's search reaches with its own offset run, and the 64-code amplitudes it wrote
-    offset = testbench.run_trim(env)
-    code = int(testbench.trim_figures(folder, testbench.kelvin(env), offset)["code"])
+    searched = testbench.run_trim(env)
+    code = int(searched["code"])
     amplitude_p, amplitude_n = testbench.tone_amplitudes(folder)
 
     p, nf_model, nf_transistor = evaluate(env, folder, code, [FREQUENCY])[0]
 
     figures = {
         "code": code,
-        "offset_mv": 1e3 * offset,
+        "offset_mv": searched["offset_mv"],
         "nf_error_db": abs(nf_model - nf_transistor),
         "nf_model_db": nf_model,
         "nf_transistor_db": nf_transistor,

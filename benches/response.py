@@ -72,8 +72,7 @@ def main():
     temperature = testbench.kelvin(env)
 
     # trim's own search first, so the sweeps sit at the code it reaches
-    offset = testbench.run_trim(env)
-    searched = testbench.trim_figures(folder, temperature, offset)
+    searched = testbench.run_trim(env)
     simulate(folder, "response", sweep_deck(env, searched["code"]), ["response.raw", "response_noise.raw"])
 
     results = {name: searched[name] for name in ["code", "gain_db", "s11_db", "nf_db", "imbalance_db", "offset_mv"]}

@@ -18,8 +18,7 @@ def peak_memory_mb():
 
 def main():
     env = testbench.environment()
-    offset = testbench.run_trim(env)
-    figures = testbench.trim_figures(env["SIGNOFF_DIR"], testbench.kelvin(env), offset)
+    figures = testbench.run_trim(env)
     figures["peak_memory_mb"] = peak_memory_mb()
     return figures
 

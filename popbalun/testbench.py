@@ -35,7 +35,6 @@ OFFSET_STEPS = 8  # 0.125 mV resolution
 OFFSET_STOP = 395e-9  # 45 ns after the second strobe
 OFFSET_TIMESTEP = 40e-12  # agrees with 20 ps and three strobes within 0.125 mV on a mismatch sample
 
-TRIM_OUTPUTS = ["tone.raw", "band.raw", "noise.raw"]
 
 
 def run_bench(bench, main):
@@ -102,9 +101,12 @@ def amplifier_lines(env, title):
     ]
 
 
-def trim_deck(env):
+# TRIM DECK
+# The noise run is a second session on exactly the same netlist, so it keeps the sample's mismatch draw,
+# and it runs only at the reached code and at code 32.
+def trim_netlist(env, title):
     vdd = float(env["SIGNOFF_VDD"])
-    lines = amplifier_lines(env, "popbalun trim search") + [
+    return amplifier_lines(env, title) + [
         "* OFFSET RUN COPY",
         "xoffset_bias vdd offset_vbn offset_vbn offset_vbp 0 0 0 0 offset_ibias offset_ibias_cmp offset_gate_supply vdd 0 bias",
         "xoffset_detbias offset_ibias offset_pbias vdd 0 detector_bias",
@@ -122,29 +124,31 @@ def trim_deck(env):
         "xoffset_load offset_decision 0 0 vdd vdd offset_decision_buffered sky130_fd_sc_hd__buf_2",
         f"voffset_clock offset_clock 0 pulse(0 {vdd} 150n 0.2n 0.2n 50n 200n)",
         "",
+    ]
+
+
+def trim_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = trim_netlist(env, "popbalun trim search") + [
         ".control",
         "set filetype=binary",
         "set appendwrite",
     ]
     # ngspice keeps every plot of a control block until the run ends, so each plot is destroyed once
-    # written. A save list stops .noise ("no data saved"), hence the delete before it. The tone is the
-    # band's first point, so one operating point serves both files.
+    # written. The tone is the band's first point, so one operating point serves both files.
+    lines += ["save outp outn rfin port source"]
     for code in range(CODES):
         lines += code_lines(code, vdd)
         lines += [
-            "save outp outn rfin port source",
             f"ac lin {BAND_POINTS} {BAND[0]} {BAND[1]}",
             "write tone.raw v(outp) v(outn)",
             "write band.raw v(outp) v(outn) v(rfin) v(port) v(source)",
-            "destroy all",
-            "delete all",
-            f"noise v(outp,outn) vsource lin 1 {GAIN_FREQUENCY} {GAIN_FREQUENCY}",
-            "write noise.raw onoise_spectrum inoise_spectrum",
             "destroy all",
         ]
     # A meas result lives in the transient's plot, so the step's plots go only after the if that reads it.
     lines += [
         "alter ven dc = 0",
+        "delete all",
         "save offset_decision",
         f"set bisect_low = {-OFFSET_SPAN}",
         f"set bisect_high = {OFFSET_SPAN}",
@@ -169,11 +173,27 @@ def trim_deck(env):
     return "\n".join(lines)
 
 
+def noise_deck(env, codes):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = trim_netlist(env, "popbalun trim noise") + [".control", "set filetype=binary", "set appendwrite"]
+    for code in codes:
+        lines += code_lines(code, vdd)
+        lines += [
+            f"noise v(outp,outn) vsource lin 1 {GAIN_FREQUENCY} {GAIN_FREQUENCY}",
+            "write noise.raw onoise_spectrum inoise_spectrum",
+            "destroy all",
+        ]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
 # TRIM RUN
 def run_trim(env):
-    """Runs the trim deck in the bench's folder and returns the comparator offset (V) that it measured."""
+    """Runs the trim deck and its noise run in the bench's folder and returns trim's figures."""
     folder = Path(env["SIGNOFF_DIR"])
-    return offset_from_log(simulate(folder, "trim", trim_deck(env), TRIM_OUTPUTS))
+    offset = offset_from_log(simulate(folder, "trim", trim_deck(env), ["tone.raw", "band.raw"]))
+    code = search(*tone_amplitudes(folder), offset).code
+    simulate(folder, "trim_noise", noise_deck(env, [code, MID_CODE]), ["noise.raw"])
+    return trim_figures(folder, kelvin(env), offset)
 
 
 def offset_from_log(log):
@@ -187,11 +207,15 @@ def offset_from_log(log):
     return -flip
 
 
-def per_code(folder, name):
+def plots_in(folder, name, count):
     plots = read_raw(Path(folder) / name)
-    if len(plots) != CODES:
-        raise MeasurementError(f"{name} holds {len(plots)} plots, not {CODES}")
+    if len(plots) != count:
+        raise MeasurementError(f"{name} holds {len(plots)} plots, not {count}")
     return plots
+
+
+def per_code(folder, name):
+    return plots_in(folder, name, CODES)
 
 
 def tone_amplitudes(folder, name="tone.raw"):
@@ -202,11 +226,12 @@ def tone_amplitudes(folder, name="tone.raw"):
 
 
 def trim_figures(folder, temperature, offset):
-    """trim's figures from the files that its deck wrote, with the search at the measured offset."""
+    """trim's figures from the files that its decks wrote, with the search at the measured offset. The noise
+    file holds the reached code and code 32, in that order."""
     amplitude_p, amplitude_n = tone_amplitudes(folder)
     band = per_code(folder, "band.raw")
-    noise = per_code(folder, "noise.raw")
     result = search(amplitude_p, amplitude_n, offset)
+    noise = dict(zip([result.code, MID_CODE], plots_in(folder, "noise.raw", 2)))
 
     def gain_db(code):
         plot = band[code]
