@@ -19,6 +19,4 @@ xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.45 ad=0.58 as=0.58 pd=4.
 * times, and the second unit pays for the shorter sink's added noise
 xcbypa ibias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcbypb ibias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-cwire_gate gate vss 10f
-cwire_out out vss 30f
 .ends out_buffer

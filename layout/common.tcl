@@ -172,3 +172,66 @@ proc middle {name key axis} {
     }
     return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
 }
+
+# TRANSISTOR WITH RING
+# An nfet_01v8 or pfet_01v8 in its own guard ring, drawn and wired as lna_core's NMOS: even stripes
+# are the source and odd ones the drain, with metal 2 strips up to a drain spine above the ring and
+# down to a source spine below it, each strip on the half of its stripe nearest its spine. The gate
+# rows are strapped in metal 1 and leave through the ring on gate_side (w or e) to a via stack, and
+# the ring is tied in metal 2 on the other side. A PMOS ring is the n-well tap.
+proc transistor {name device parameters x y gate_side {gate_top 3}} {
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    set nf [dict get $parameters nf]
+    set pitch [finger_pitch $parameters sky130_fd_pr__$device]
+    set side [expr {$gate_side eq "w" ? -1 : 1}]
+    set tap_via [expr {$side < 0 ? "viagr" : "viagl"}]
+    lassign [place $name sky130_fd_pr__$device [concat $parameters $tap_via 100] $x $y] cx cy
+
+    set half [expr {$w / 2.0}]
+    set diff [expr {$nf * $pitch / 2.0 + 0.145}]
+    set ring_x [expr {$diff + 0.425}]
+    set ring_y [expr {$half + 0.785}]
+
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        set toward [expr {$i % 2 ? 1 : -1}]
+        set inner [expr {$cy - $toward * 0.1}]
+        rect m1 [expr {$xs - 0.145}] $inner [expr {$xs + 0.145}] [expr {$cy + $toward * $half}]
+        rect via1 [expr {$xs - 0.13}] $cy [expr {$xs + 0.13}] [expr {$cy + $toward * ($half - 0.1)}]
+        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.05}] [expr {$xs + 0.13}] [expr {$cy + $toward * ($ring_y + 0.6)}]
+    }
+    set drain [list [expr {$cx - $diff - 0.1}] [expr {$cy + $ring_y + 0.5}] [expr {$cx + $diff + 0.1}] [expr {$cy + $ring_y + 1.3}]]
+    set source [list [expr {$cx - $diff - 0.1}] [expr {$cy - $ring_y - 1.3}] [expr {$cx + $diff + 0.1}] [expr {$cy - $ring_y - 0.5}]]
+    rect m2 {*}$drain
+    rect m2 {*}$source
+
+    # gate rows, joined outside the ring
+    set row [expr {$half + 0.275}]
+    set last_finger [expr {$cx - $side * (($nf - 1) * $pitch / 2.0 + max(0.145, $l / 2.0))}]
+    set gate_x [expr {$cx + $side * ($ring_x + 0.5)}]
+    foreach y_row [list [expr {$cy + $row}] [expr {$cy - $row}]] {
+        rect m1 [expr {$gate_x + $side * 0.2}] [expr {$y_row - 0.115}] $last_finger [expr {$y_row + 0.115}]
+    }
+    rect m1 [expr {$gate_x - 0.2}] [expr {$cy - $row - 0.115}] [expr {$gate_x + 0.2}] [expr {$cy + $row + 0.115}]
+    via $gate_x $cy 1 $gate_top 0.32 [expr {max(0.6, $w - 1.0)}]
+
+    # ring tie
+    set tap_x [expr {$cx - $side * $ring_x}]
+    rect m1 [expr {$tap_x - 0.16}] [expr {$cy - $ring_y + 0.1}] [expr {$tap_x + 0.16}] [expr {$cy + $ring_y - 0.1}]
+    rect via1 [expr {$tap_x - 0.13}] [expr {$cy - $ring_y + 0.3}] [expr {$tap_x + 0.13}] [expr {$cy + $ring_y - 0.3}]
+    set tap [list [expr {$tap_x + $side * 0.13}] [expr {$cy - $ring_y + 0.2}] [expr {$tap_x - $side * 0.5}] [expr {$cy + $ring_y - 0.2}]]
+    rect m2 {*}$tap
+
+    set ::device($name) [dict create cx $cx cy $cy drain $drain source $source gate [list $gate_x $cy] tap $tap \
+        top [expr {$cy + $ring_y + 1.3}] bottom [expr {$cy - $ring_y - 1.3}] \
+        west [expr {$cx - $ring_x - 0.9}] east [expr {$cx + $ring_x + 0.9}]]
+}
+
+proc transistor_half_width {parameters {device nfet_01v8}} {
+    expr {[dict get $parameters nf] * [finger_pitch $parameters sky130_fd_pr__$device] / 2.0 + 0.57 + 0.9}
+}
+
+proc transistor_half_height {parameters} {
+    expr {[dict get $parameters w] / 2.0 + 0.785 + 1.3}
+}
