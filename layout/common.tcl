@@ -207,7 +207,7 @@ proc transistor {name device parameters x y gate_side {gate_top 3}} {
     rect m2 {*}$source
 
     # gate rows, joined outside the ring
-    set row [expr {$half + 0.275}]
+    set row [expr {$half + ($device eq "pfet_01v8" ? 0.32 : 0.275)}]
     set last_finger [expr {$cx - $side * (($nf - 1) * $pitch / 2.0 + max(0.145, $l / 2.0))}]
     set gate_x [expr {$cx + $side * ($ring_x + 0.5)}]
     foreach y_row [list [expr {$cy + $row}] [expr {$cy - $row}]] {
