@@ -5,7 +5,7 @@ import klayout.lay as lay
 GDS = globals()["gds"]
 CELL = globals()["cell"]
 PNG = globals()["png"]
-WIDTH = 1200
+LONGEST_SIDE = 1000  # pixels
 
 # GDS layer, fill colour and stipple (index into KLayout's own patterns)
 LAYERS = [
@@ -50,8 +50,8 @@ def main():
     view.max_hier()
     view.zoom_fit()
     box = layout.cell(CELL).dbbox()
-    height = round(WIDTH * box.height() / box.width())
-    view.save_image(PNG, WIDTH, height)
+    scale = LONGEST_SIDE / max(box.width(), box.height())
+    view.save_image(PNG, round(scale * box.width()), round(scale * box.height()))
 
 
 main()
