@@ -172,3 +172,91 @@ proc middle {name key axis} {
     }
     return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
 }
+
+# TRANSISTOR WITH ITS RING
+# nfet_01v8 or pfet_01v8 with the generator's own ring (p tap, or n tap in its n-well). Even stripes
+# are the source, odd ones the drain, each taken up in metal 2 to a drain spine above the ring or down
+# to a source spine below it, over the half of its stripe nearest that spine. The gate rows are
+# strapped in metal 1 and leave on gate_side (w or e) to a via stack up to metal gate_top, and the
+# ring is tied in metal 2 on the other side. The pfet's ring and gate rows sit 0.045 um further out.
+proc fet {name device parameters x y gate_side {gate_top 3}} {
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    set nf [dict get $parameters nf]
+    set pitch [finger_pitch $parameters sky130_fd_pr__$device]
+    set side [expr {$gate_side eq "w" ? -1 : 1}]
+    set tap_via [expr {$side < 0 ? "viagr" : "viagl"}]
+    set outer [expr {$device eq "pfet_01v8" ? 0.045 : 0.0}]
+    lassign [place $name sky130_fd_pr__$device [concat $parameters $tap_via 100] $x $y] cx cy
+
+    set half [expr {$w / 2.0}]
+    set diff [expr {$nf * $pitch / 2.0 + 0.145}]
+    set ring_x [expr {$diff + 0.425}]
+    set ring_y [expr {$half + 0.785 + $outer}]
+
+    # A stripe under 0.8 um gets one centred cut, which its metal 1 must enclose.
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        set toward [expr {$i % 2 ? 1 : -1}]
+        if {$half >= 0.4} {
+            rect m1 [expr {$xs - 0.145}] [expr {$cy - $toward * 0.1}] [expr {$xs + 0.145}] [expr {$cy + $toward * $half}]
+            rect via1 [expr {$xs - 0.13}] $cy [expr {$xs + 0.13}] [expr {$cy + $toward * ($half - 0.1)}]
+        } else {
+            rect m1 [expr {$xs - 0.145}] [expr {$cy - 0.2}] [expr {$xs + 0.145}] [expr {$cy + 0.2}]
+            rect via1 [expr {$xs - 0.13}] [expr {$cy - 0.13}] [expr {$xs + 0.13}] [expr {$cy + 0.13}]
+        }
+        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.2}] [expr {$xs + 0.13}] [expr {$cy + $toward * ($ring_y + 0.6)}]
+    }
+    set drain [list [expr {$cx - $diff - 0.1}] [expr {$cy + $ring_y + 0.5}] [expr {$cx + $diff + 0.1}] [expr {$cy + $ring_y + 1.3}]]
+    set source [list [expr {$cx - $diff - 0.1}] [expr {$cy - $ring_y - 1.3}] [expr {$cx + $diff + 0.1}] [expr {$cy - $ring_y - 0.5}]]
+    rect m2 {*}$drain
+    rect m2 {*}$source
+
+    # gate rows, joined outside the ring
+    set row [expr {$half + 0.275 + $outer}]
+    set last_finger [expr {$cx - $side * (($nf - 1) * $pitch / 2.0 + max(0.145, $l / 2.0))}]
+    set gate_x [expr {$cx + $side * ($ring_x + 0.5)}]
+    foreach y_row [list [expr {$cy + $row}] [expr {$cy - $row}]] {
+        rect m1 [expr {$gate_x + $side * 0.2}] [expr {$y_row - 0.115}] $last_finger [expr {$y_row + 0.115}]
+    }
+    rect m1 [expr {$gate_x - 0.22}] [expr {$cy - $row - 0.115}] [expr {$gate_x + 0.22}] [expr {$cy + $row + 0.115}]
+    via $gate_x $cy 1 $gate_top 0.32 [expr {max(0.6, $w - 1.0)}]
+
+    # ring tie
+    set tap_x [expr {$cx - $side * $ring_x}]
+    rect m1 [expr {$tap_x - 0.16}] [expr {$cy - $ring_y + 0.1}] [expr {$tap_x + 0.16}] [expr {$cy + $ring_y - 0.1}]
+    rect via1 [expr {$tap_x - 0.13}] [expr {$cy - $ring_y + 0.3}] [expr {$tap_x + 0.13}] [expr {$cy + $ring_y - 0.3}]
+    set tap [list [expr {$tap_x + $side * 0.13}] [expr {$cy - $ring_y + 0.2}] [expr {$tap_x - $side * 0.5}] [expr {$cy + $ring_y - 0.2}]]
+    rect m2 {*}$tap
+
+    set ::device($name) [dict create cx $cx cy $cy drain $drain source $source gate [list $gate_x $cy] tap $tap \
+        top [expr {$cy + $ring_y + 1.3}] bottom [expr {$cy - $ring_y - 1.3}] \
+        west [expr {$cx - $ring_x - 0.9}] east [expr {$cx + $ring_x + 0.9}]]
+}
+
+proc fet_half_width {parameters {device nfet_01v8}} {
+    expr {[dict get $parameters nf] * [finger_pitch $parameters sky130_fd_pr__$device] / 2.0 + 0.57 + 0.9}
+}
+
+proc fet_half_height {parameters {device nfet_01v8}} {
+    expr {[dict get $parameters w] / 2.0 + 0.785 + ($device eq "pfet_01v8" ? 0.045 : 0.0) + 1.3}
+}
+
+# ROUTING
+# Metal 3 drops from points on metal 3 to a metal 4 track at height y, which spans them all.
+proc track {points y {width 0.5}} {
+    set xs {}
+    foreach {x y_point} $points {
+        wire m3 $width [list $x $y_point $x $y]
+        via $x $y 3 4
+        lappend xs $x
+    }
+    wire m4 $width [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+}
+
+# Via from a metal 2 spine or tie of a transistor up to metal 3 at x; returns the point.
+proc spine_via {name key x} {
+    set y [middle $name $key y]
+    via $x $y 2 3 0.32 0.5
+    return [list $x $y]
+}
