@@ -180,7 +180,7 @@ res_via xload bottom 3 4
 res_via xload bottom 3 13
 wire m3 0.6 [list [lindex $stripes 4] $bottom [lindex $stripes 4] $y_link [lindex $stripes 13] $y_link [lindex $stripes 13] $bottom]
 
-# vdd: dummies, A's end at stripe 16 through the dummy beside it, and B's end at stripe 12
+# vdd: dummies, A's end at stripe 16 through the dummy beside it, and B's end at stripe 5
 set y_vdd_load [expr {$bottom - 3.2}]
 rect m2 [expr {[lindex $stripes 0] - 0.4}] [expr {$y_vdd_load - 0.4}] [expr {[lindex $stripes end] + 0.4}] [expr {$y_vdd_load + 0.4}]
 foreach stripe {0 17} {
@@ -189,17 +189,18 @@ foreach stripe {0 17} {
     set x [lindex $stripes $stripe]
     rect m2 [expr {$x - 0.3}] $y_vdd_load [expr {$x + 0.3}] $top
 }
-res_via xload bottom 2 12
-set x [lindex $stripes 12]
+res_via xload bottom 2 5
+set x [lindex $stripes 5]
 rect m2 [expr {$x - 0.3}] $y_vdd_load [expr {$x + 0.3}] $bottom
 
-# preoutp at stripe 1, west; preoutn at stripe 5, carried east on metal 4
+# preoutp at stripe 1 carried west, preoutn at stripe 12 carried east, both on metal 4
 set preoutp_x [expr {[get xload west] - 1.5}]
 set preoutn_x [expr {[get xload east] + 1.5}]
-res_via xload bottom 3 1
-wire m3 0.6 [list [lindex $stripes 1] $bottom $preoutp_x $bottom]
-res_via xload bottom 4 5
-wire m4 0.6 [list [lindex $stripes 5] $bottom $preoutn_x $bottom]
+res_via xload bottom 4 1
+wire m4 0.6 [list [lindex $stripes 1] $bottom $preoutp_x $bottom]
+via $preoutp_x $bottom 3 4
+res_via xload bottom 4 12
+wire m4 0.6 [list [lindex $stripes 12] $bottom $preoutn_x $bottom]
 via $preoutn_x $bottom 3 4
 
 # STRONGARM
@@ -235,10 +236,11 @@ rect m2 [get xinputp source 0] [get xinputp source 1] [get xinputn source 2] [ge
 join_points [point xtail drain 0] [point xinputp source 0] 0.6
 
 # preout risers up both sides of the array to the input gates
-wire m4 0.5 [list [expr {[get xpreinnb drain 0] + $inner}] $y_preoutp $preoutp_x $y_preoutp]
+# Both tracks span the same width, between the risers, for equal capacitance.
+wire m4 0.5 [list $preoutp_x $y_preoutp $preoutn_x $y_preoutp]
 via $preoutp_x $y_preoutp 3 4
 wire m3 0.6 [list $preoutp_x $y_preoutp $preoutp_x [lindex [get xinputp gate] 1] {*}[get xinputp gate]]
-wire m4 0.5 [list [expr {[get xpreinpb drain 0] + $inner}] $y_preoutn $preoutn_x $y_preoutn]
+wire m4 0.5 [list $preoutp_x $y_preoutn $preoutn_x $y_preoutn]
 via $preoutn_x $y_preoutn 3 4
 wire m3 0.6 [list $preoutn_x $y_preoutn $preoutn_x [lindex [get xinputn gate] 1] {*}[get xinputn gate]]
 
@@ -447,7 +449,7 @@ via $vss_x $y_vss_mid 3 4
 wire m4 0.5 [list $vss_x $y_vss_mid [tcl::mathfunc::max {*}$vss_mid_x] $y_vss_mid]
 
 # vdd down the east side to the loads
-set vdd_x [expr {$preoutn_x + 2.5}]
+set vdd_x [expr {[get xdummye east] + 1.5}]
 rect m2 [get xprechargen east] [expr {$vdd_y - 0.5}] [expr {$vdd_x + 0.3}] [expr {$vdd_y + 0.5}]
 via $vdd_x $vdd_y 2 3 0.5 0.5
 wire m3 0.8 [list $vdd_x $vdd_y $vdd_x $y_vdd_load]
