@@ -254,9 +254,43 @@ proc track {points y {width 0.5}} {
     wire m4 $width [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
 }
 
-# Via from a metal 2 spine or tie of a transistor up to metal 3 at x; returns the point.
-proc spine_via {name key x} {
-    set y [middle $name $key y]
-    via $x $y 2 3 0.32 0.5
-    return [list $x $y]
+# Joins a transistor's ring tie to one of its spines in metal 2.
+proc tie {name key} {
+    lassign [get $name tap] x1 y1 x2 y2
+    lassign [get $name $key] s1 s2 s3 s4
+    set low [expr {min($x1, $x2)}]
+    set high [expr {max($x1, $x2)}]
+    if {$low > [get $name cx]} {
+        rect m2 $s3 $s2 $high $s4
+    } else {
+        rect m2 $low $s2 $s1 $s4
+    }
+    rect m2 $low [expr {min($y1, $s2)}] $high [expr {max($y2, $s4)}]
+}
+
+proc tap_point {name} {
+    via [middle $name tap x] [middle $name tap y] 2 3 0.32 0.8
+    return [list [middle $name tap x] [middle $name tap y]]
+}
+
+# Places a transistor with its outline's bottom at y.
+proc stand {name device parameters x y side} {
+    fet $name $device $parameters $x [expr {$y + [fet_half_height $parameters $device]}] $side
+}
+
+# Via from a metal 2 spine of a transistor up to metal 3 at x; returns the point.
+proc point {name key x} {
+    via $x [middle $name $key y] 2 3 0.32 0.5
+    return [list $x [middle $name $key y]]
+}
+
+proc join_points {first second {width 0.5}} {
+    wire m3 $width [list {*}$first [lindex $first 0] [lindex $second 1] {*}$second]
+}
+
+# Draws a pair mirrored about the centre line; the west one is name_w at -x, gate toward side_w.
+proc mirrored {name_w name_e device parameters x y side_w} {
+    set side_e [expr {$side_w eq "w" ? "e" : "w"}]
+    stand $name_w $device $parameters [expr {-$x}] $y $side_w
+    stand $name_e $device $parameters $x $y $side_e
 }

@@ -22,29 +22,6 @@ set gds_file build/layout/comparator.gds
 
 source layout/common.tcl
 
-# Joins a transistor's ring tie to one of its spines in metal 2.
-proc tie {name key} {
-    lassign [get $name tap] x1 y1 x2 y2
-    lassign [get $name $key] s1 s2 s3 s4
-    set low [expr {min($x1, $x2)}]
-    set high [expr {max($x1, $x2)}]
-    if {$low > [get $name cx]} {
-        rect m2 $s3 $s2 $high $s4
-    } else {
-        rect m2 $low $s2 $s1 $s4
-    }
-    rect m2 $low [expr {min($y1, $s2)}] $high [expr {max($y2, $s4)}]
-}
-
-proc gate_point {name} {
-    return [get $name gate]
-}
-
-proc tap_point {name} {
-    via [middle $name tap x] [middle $name tap y] 2 3 0.32 0.8
-    return [list [middle $name tap x] [middle $name tap y]]
-}
-
 # Places devices in a row, left to right, with gap um between their outlines; the row is centred on x = 0.
 proc row {y gap devices} {
     set width [expr {-$gap}]
@@ -81,7 +58,7 @@ lassign [get xpretail gate] x1 y1
 lassign [get xpremaster gate] x2 y2
 wire m3 0.8 [list $x1 $y1 $x2 $y2]
 set ibias_x [expr {[get xpremaster cx] - 1.0}]
-set point [spine_via xpremaster drain $ibias_x]
+set point [point xpremaster drain $ibias_x]
 wire m3 0.6 [list $ibias_x [lindex $point 1] $ibias_x $y2 $x2 $y2]
 pin ibias m3 $ibias_x $y2
 
@@ -105,7 +82,7 @@ via $x [middle xpreinpa source y] 2 3 0.32 0.5
 wire m3 0.6 [list $x [middle xpretail drain y] $x [middle xpreinpa source y]]
 
 # gates: inp from the outer halves, inn from the inner ones on the centre line
-track [concat [gate_point xpreinpa] [gate_point xpreinpb]] $y_inp
+track [concat [get xpreinpa gate] [get xpreinpb gate]] $y_inp
 lassign [get xpreinnb gate] x1 y1
 lassign [get xpreinna gate] x2 y2
 wire m3 0.8 [list $x1 $y1 $x2 $y2]
@@ -204,27 +181,6 @@ wire m4 0.6 [list [lindex $stripes 12] $bottom $preoutn_x $bottom]
 via $preoutn_x $bottom 3 4
 
 # STRONGARM
-# Places a transistor with its outline's bottom at y.
-proc stand {name device parameters x y side} {
-    fet $name $device $parameters $x [expr {$y + [fet_half_height $parameters $device]}] $side
-}
-
-# Draws a pair mirrored about the centre line; the west one is name_w at -x, gate toward side_w.
-proc mirrored {name_w name_e device parameters x y side_w} {
-    set side_e [expr {$side_w eq "w" ? "e" : "w"}]
-    stand $name_w $device $parameters [expr {-$x}] $y $side_w
-    stand $name_e $device $parameters $x $y $side_e
-}
-
-proc point {name key x} {
-    via $x [middle $name $key y] 2 3 0.32 0.5
-    return [list $x [middle $name $key y]]
-}
-
-proc join_points {first second {width 0.5}} {
-    wire m3 $width [list {*}$first [lindex $first 0] [lindex $second 1] {*}$second]
-}
-
 set y_switch [expr {[get xload north] + 2.0}]
 stand xtail nfet_01v8 $switch 0 $y_switch w
 tie xtail source
