@@ -17,7 +17,6 @@ xsinkn holdn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=1
 * 26 kohm with 0.21 pF, 5.3 ns against the sawtooth on the hold
 xfilterrn holdn peak vss sky130_fd_pr__res_high_po w=0.35 l=25
 xfiltercn vss peak sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-cwire_gaten gaten vss 2f
 
 * NEGATIVE PEAK
 * 1.6 pF, the pmos gate is larger, so it needs the larger coupling capacitor
@@ -34,7 +33,6 @@ xsourcep holdp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.
 * 45 kohm with 0.12 pF, 5.4 ns
 xfilterrp holdp trough vss sky130_fd_pr__res_high_po w=0.35 l=44
 xfiltercp vss trough sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-cwire_gatep gatep vss 2f
 
 .ends peak_detector
 
@@ -49,7 +47,6 @@ xmaster2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=
 xmaster3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * fourth unit
 xmaster4 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwire_ibias ibias vss 2f
 
 * PMOS MASTER
 * two units, 5 uA into the pmos diode
@@ -73,3 +70,10 @@ xpeakn peakn avgn vss sky130_fd_pr__res_high_po w=0.35 l=60
 xtroughp troughp avgn vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 .ends detector_average
+
+.subckt detectors outp outn average_p average_n ibias vdd vss
+xdetbias ibias pbias vdd vss detector_bias
+xdetp outp peak_p trough_p ibias pbias vdd vss peak_detector
+xdetn outn peak_n trough_n ibias pbias vdd vss peak_detector
+xaverage peak_p trough_p peak_n trough_n average_p average_n vss detector_average
+.ends detectors

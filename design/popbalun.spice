@@ -9,10 +9,7 @@ xbufp xcg outp ibias_bufp vdd vss out_buffer
 xbufn xcs outn ibias_bufn vdd vss out_buffer
 
 * AMPLITUDE COMPARISON
-xdetbias ibias_det pbias_det vdd vss detector_bias
-xdetp outp peak_p trough_p ibias_det pbias_det vdd vss peak_detector
-xdetn outn peak_n trough_n ibias_det pbias_det vdd vss peak_detector
-xaverage peak_p trough_p peak_n trough_n average_p average_n vss detector_average
+xdetectors outp outn average_p average_n ibias_det vdd vss detectors
 xcmp average_p average_n strobe decision ibias_cmp vdd vss comparator
 
 xclock clk_pad clk vdd vss clock_buffer

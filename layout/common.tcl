@@ -294,3 +294,34 @@ proc mirrored {name_w name_e device parameters x y side_w} {
     stand $name_w $device $parameters [expr {-$x}] $y $side_w
     stand $name_e $device $parameters $x $y $side_e
 }
+
+# ISOLATED P-WELL
+# Deep n-well over the region, an n-well ring over its edge (0.4 um out, 1.03 um in) and an n tap along
+# the edge, brought up to metal 1 on the east side. The p-well inside is isolated from the substrate.
+proc deep_well {x1 y1 x2 y2} {
+    rect dnwell $x1 $y1 $x2 $y2
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y1 + 1.03}]
+    rect nwell [expr {$x1 - 0.4}] [expr {$y2 - 1.03}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x1 + 1.03}] [expr {$y2 + 0.4}]
+    rect nwell [expr {$x2 - 1.03}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect nsd [expr {$a - 0.185}] [expr {$b - 0.185}] [expr {$c + 0.185}] [expr {$d + 0.185}]
+        rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list [expr {$x1 + 0.3}] $y1 [expr {$x2 - 0.3}] $y1  [expr {$x1 + 0.3}] $y2 [expr {$x2 - 0.3}] $y2 \
+        $x1 [expr {$y1 + 0.3}] $x1 [expr {$y2 - 0.3}]  $x2 [expr {$y1 + 0.3}] $x2 [expr {$y2 - 0.3}]] {
+        rect nsc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    rect m1 [expr {$x2 - 0.145}] [expr {$y1 + 0.3}] [expr {$x2 + 0.145}] [expr {$y2 - 0.3}]
+    rect mcon [expr {$x2 - 0.085}] [expr {$y1 + 0.5}] [expr {$x2 + 0.085}] [expr {$y2 - 0.5}]
+}
+
+# Copies everything drawn so far, mirrored about x = 0.
+proc mirror_copy {} {
+    box values -10000um -10000um 10000um 10000um
+    select area
+    lassign [select bbox] x1 y1 x2 y2
+    copy e [grid [expr {-($x1 + $x2)}]]um
+    sideways
+    select clear
+}
