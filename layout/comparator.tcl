@@ -63,9 +63,9 @@ wire m3 0.6 [list $ibias_x [lindex $point 1] $ibias_x $y2 $x2 $y2]
 pin ibias m3 $ibias_x $y2
 
 # PREAMPLIFIER PAIR
-# Halves A of xpreinp and B of xpreinn in the order D A B B A D, mirrored about the centre line
-set row_pair [list xdummyw nfet_01v8 $dummy w xpreinpa nfet_01v8 $pair w xpreinnb nfet_01v8 $pair e \
-    xpreinna nfet_01v8 $pair w xpreinpb nfet_01v8 $pair e xdummye nfet_01v8 $dummy e]
+# Halves of xpreinp (A) and xpreinn (B) in the order D A B B A D, mirrored about the centre line
+set row_pair [list xdummyw nfet_01v8 $dummy w xpreinp1 nfet_01v8 $pair w xpreinn1 nfet_01v8 $pair e \
+    xpreinn2 nfet_01v8 $pair w xpreinp2 nfet_01v8 $pair e xdummye nfet_01v8 $dummy e]
 set channel_low [expr {$y_mirror + [row_height $row_mirror]}]
 set y_vss_low [expr {$channel_low + 1.0}]
 set y_inp [expr {$channel_low + 2.2}]
@@ -74,20 +74,20 @@ set y_pair [expr {$channel_low + 4.6 + [row_height $row_pair]}]
 row $y_pair 1.0 $row_pair
 
 # tail node: the four sources on one bar, fed from the tail mirror
-set bar [list [get xpreinpa source 0] [get xpreinpa source 1] [get xpreinpb source 2] [get xpreinpa source 3]]
+set bar [list [get xpreinp1 source 0] [get xpreinp1 source 1] [get xpreinp2 source 2] [get xpreinp1 source 3]]
 rect m2 {*}$bar
 set x [get xpretail cx]
 via $x [middle xpretail drain y] 2 3 0.32 0.5
-via $x [middle xpreinpa source y] 2 3 0.32 0.5
-wire m3 0.6 [list $x [middle xpretail drain y] $x [middle xpreinpa source y]]
+via $x [middle xpreinp1 source y] 2 3 0.32 0.5
+wire m3 0.6 [list $x [middle xpretail drain y] $x [middle xpreinp1 source y]]
 
 # gates: inp from the outer halves, inn from the inner ones on the centre line
-track [concat [get xpreinpa gate] [get xpreinpb gate]] $y_inp
-lassign [get xpreinnb gate] x1 y1
-lassign [get xpreinna gate] x2 y2
+track [concat [get xpreinp1 gate] [get xpreinp2 gate]] $y_inp
+lassign [get xpreinn1 gate] x1 y1
+lassign [get xpreinn2 gate] x2 y2
 wire m3 0.8 [list $x1 $y1 $x2 $y2]
 track [list 0 $y1] $y_inn
-pin inp m4 [lindex [get xpreinpa gate] 0] $y_inp
+pin inp m4 [lindex [get xpreinp1 gate] 0] $y_inp
 pin inn m4 0 $y_inn
 
 # dummies: every terminal on vss
@@ -102,7 +102,7 @@ foreach name {xdummyw xdummye} {
     wire m3 0.6 [list $gate_x $gate_y [middle $name tap x] $gate_y]
     lappend vss_points $x [middle $name source y]
 }
-foreach name {xpreinpa xpreinnb xpreinna xpreinpb} {
+foreach name {xpreinp1 xpreinn1 xpreinn2 xpreinp2} {
     lappend vss_points {*}[tap_point $name]
 }
 foreach name {xpretail xpremaster} {
@@ -116,14 +116,14 @@ set channel_pair [expr {$y_pair + [row_height $row_pair]}]
 set y_preoutn [expr {$channel_pair + 1.0}]
 set y_preoutp [expr {$channel_pair + 2.2}]
 set inner 1.0
-track [list [expr {[get xpreinpa drain 2] - $inner}] [middle xpreinpa drain y] \
-    [expr {[get xpreinpb drain 0] + $inner}] [middle xpreinpb drain y]] $y_preoutn
-track [list [expr {[get xpreinnb drain 0] + $inner}] [middle xpreinnb drain y] \
-    [expr {[get xpreinna drain 2] - $inner}] [middle xpreinna drain y]] $y_preoutp
-foreach name {xpreinpa xpreinna} {
+track [list [expr {[get xpreinp1 drain 2] - $inner}] [middle xpreinp1 drain y] \
+    [expr {[get xpreinp2 drain 0] + $inner}] [middle xpreinp2 drain y]] $y_preoutn
+track [list [expr {[get xpreinn1 drain 0] + $inner}] [middle xpreinn1 drain y] \
+    [expr {[get xpreinn2 drain 2] - $inner}] [middle xpreinn2 drain y]] $y_preoutp
+foreach name {xpreinp1 xpreinn2} {
     via [expr {[get $name drain 2] - $inner}] [middle $name drain y] 2 3 0.32 0.5
 }
-foreach name {xpreinpb xpreinnb} {
+foreach name {xpreinp2 xpreinn1} {
     via [expr {[get $name drain 0] + $inner}] [middle $name drain y] 2 3 0.32 0.5
 }
 
@@ -132,7 +132,6 @@ set unit_l [dict get $load l]
 set y_load [expr {$y_preoutp + 6.0 + $unit_l / 2.0 + 2.0}]
 res xload $load 0 $y_load [llength $load_pattern]
 set stripes [get xload stripes]
-set pad_half [expr {[dict get $load w] / 2.0 - 0.05}]
 set top [get xload top]
 set bottom [get xload bottom]
 
@@ -219,11 +218,11 @@ mirrored xprechargep xprechargen pfet_01v8 $precharge $x_precharge_p $y_latch_p 
 
 foreach side {w e} {
     if {$side eq "w"} {
-        lassign {xinputp xlatchnp xlatchpp xprechargex xprechargep xlatchnn xlatchpn -1} input latch_n latch_p \
-            precharge_out precharge_side other_n other_p sign
+        lassign {xinputp xlatchnp xlatchpp xprechargex xprechargep -1} input latch_n latch_p \
+            precharge_out precharge_side sign
     } else {
-        lassign {xinputn xlatchnn xlatchpn xprechargey xprechargen xlatchnp xlatchpp 1} input latch_n latch_p \
-            precharge_out precharge_side other_n other_p sign
+        lassign {xinputn xlatchnn xlatchpn xprechargey xprechargen 1} input latch_n latch_p \
+            precharge_out precharge_side sign
     }
     set x_spine [get $input cx]
 

@@ -38,12 +38,8 @@ proc stand_below {name device parameters x y side} {
 
 begin_cell detectors
 
-# Heights of the shared buses
+# vdd bus over the coupling capacitors, and the risers beside them
 set y_vdd_top 1.5
-set y_vss 0
-set y_ibias 0
-set y_pbias 0
-set y_vdd_bottom 0
 set x_vdd_riser 15.0
 
 # WEST DETECTOR
@@ -251,7 +247,6 @@ via $x $y_vdd_top 3 4
 # AVERAGES
 # Stripes from west to east, each pair in series at the top: trough_p and peak_p into their
 # averages, then the mirror for trough_n and peak_n. avgp takes peak_p and trough_n, avgn the others.
-set stripe_l [dict get $average l]
 res xaverage $average 0 [expr {$y_ibias - 2.0 - 18.25}] 8
 set stripes [get xaverage stripes]
 foreach first {0 2 4 6} {
