@@ -180,12 +180,22 @@ proc middle {name key axis} {
 # rows are strapped in metal 1 and leave through the ring on gate_side (w or e) to a via stack, and
 # the ring is tied in metal 2 on the other side. A PMOS ring is the n-well tap.
 proc transistor {name device parameters x y gate_side {gate_top 3}} {
+
+# TRANSISTOR WITH ITS RING
+# nfet_01v8 or pfet_01v8 with the generator's own ring (p tap, or n tap in its n-well). Even stripes
+# are the source, odd ones the drain, each taken up in metal 2 to a drain spine above the ring or down
+# to a source spine below it, over the half of its stripe nearest that spine. The gate rows are
+# strapped in metal 1 and leave on gate_side (w or e) to a via stack up to metal gate_top, and the
+# ring is tied in metal 2 on the other side. The pfet's ring and gate rows sit 0.045 um further out.
+proc fet {name device parameters x y gate_side {gate_top 3}} {
     set w [dict get $parameters w]
     set l [dict get $parameters l]
     set nf [dict get $parameters nf]
     set pitch [finger_pitch $parameters sky130_fd_pr__$device]
     set side [expr {$gate_side eq "w" ? -1 : 1}]
     set tap_via [expr {$side < 0 ? "viagr" : "viagl"}]
+
+    set outer [expr {$device eq "pfet_01v8" ? 0.045 : 0.0}]
     lassign [place $name sky130_fd_pr__$device [concat $parameters $tap_via 100] $x $y] cx cy
 
     set half [expr {$w / 2.0}]
@@ -200,6 +210,21 @@ proc transistor {name device parameters x y gate_side {gate_top 3}} {
         rect m1 [expr {$xs - 0.145}] $inner [expr {$xs + 0.145}] [expr {$cy + $toward * $half}]
         rect via1 [expr {$xs - 0.13}] $cy [expr {$xs + 0.13}] [expr {$cy + $toward * ($half - 0.1)}]
         rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.05}] [expr {$xs + 0.13}] [expr {$cy + $toward * ($ring_y + 0.6)}]
+
+    set ring_y [expr {$half + 0.785 + $outer}]
+
+    # A stripe under 0.8 um gets one centred cut, which its metal 1 must enclose.
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        set toward [expr {$i % 2 ? 1 : -1}]
+        if {$half >= 0.4} {
+            rect m1 [expr {$xs - 0.145}] [expr {$cy - $toward * 0.1}] [expr {$xs + 0.145}] [expr {$cy + $toward * $half}]
+            rect via1 [expr {$xs - 0.13}] $cy [expr {$xs + 0.13}] [expr {$cy + $toward * ($half - 0.1)}]
+        } else {
+            rect m1 [expr {$xs - 0.145}] [expr {$cy - 0.2}] [expr {$xs + 0.145}] [expr {$cy + 0.2}]
+            rect via1 [expr {$xs - 0.13}] [expr {$cy - 0.13}] [expr {$xs + 0.13}] [expr {$cy + 0.13}]
+        }
+        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.2}] [expr {$xs + 0.13}] [expr {$cy + $toward * ($ring_y + 0.6)}]
     }
     set drain [list [expr {$cx - $diff - 0.1}] [expr {$cy + $ring_y + 0.5}] [expr {$cx + $diff + 0.1}] [expr {$cy + $ring_y + 1.3}]]
     set source [list [expr {$cx - $diff - 0.1}] [expr {$cy - $ring_y - 1.3}] [expr {$cx + $diff + 0.1}] [expr {$cy - $ring_y - 0.5}]]
@@ -208,12 +233,16 @@ proc transistor {name device parameters x y gate_side {gate_top 3}} {
 
     # gate rows, joined outside the ring
     set row [expr {$half + ($device eq "pfet_01v8" ? 0.32 : 0.275)}]
+
+    set row [expr {$half + 0.275 + $outer}]
     set last_finger [expr {$cx - $side * (($nf - 1) * $pitch / 2.0 + max(0.145, $l / 2.0))}]
     set gate_x [expr {$cx + $side * ($ring_x + 0.5)}]
     foreach y_row [list [expr {$cy + $row}] [expr {$cy - $row}]] {
         rect m1 [expr {$gate_x + $side * 0.2}] [expr {$y_row - 0.115}] $last_finger [expr {$y_row + 0.115}]
     }
     rect m1 [expr {$gate_x - 0.2}] [expr {$cy - $row - 0.115}] [expr {$gate_x + 0.2}] [expr {$cy + $row + 0.115}]
+
+    rect m1 [expr {$gate_x - 0.22}] [expr {$cy - $row - 0.115}] [expr {$gate_x + 0.22}] [expr {$cy + $row + 0.115}]
     via $gate_x $cy 1 $gate_top 0.32 [expr {max(0.6, $w - 1.0)}]
 
     # ring tie
@@ -234,4 +263,95 @@ proc transistor_half_width {parameters {device nfet_01v8}} {
 
 proc transistor_half_height {parameters} {
     expr {[dict get $parameters w] / 2.0 + 0.785 + 1.3}
+
+proc fet_half_width {parameters {device nfet_01v8}} {
+    expr {[dict get $parameters nf] * [finger_pitch $parameters sky130_fd_pr__$device] / 2.0 + 0.57 + 0.9}
+}
+
+proc fet_half_height {parameters {device nfet_01v8}} {
+    expr {[dict get $parameters w] / 2.0 + 0.785 + ($device eq "pfet_01v8" ? 0.045 : 0.0) + 1.3}
+}
+
+# ROUTING
+# Metal 3 drops from points on metal 3 to a metal 4 track at height y, which spans them all.
+proc track {points y {width 0.5}} {
+    set xs {}
+    foreach {x y_point} $points {
+        wire m3 $width [list $x $y_point $x $y]
+        via $x $y 3 4
+        lappend xs $x
+    }
+    wire m4 $width [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+}
+
+# Joins a transistor's ring tie to one of its spines in metal 2.
+proc tie {name key} {
+    lassign [get $name tap] x1 y1 x2 y2
+    lassign [get $name $key] s1 s2 s3 s4
+    set low [expr {min($x1, $x2)}]
+    set high [expr {max($x1, $x2)}]
+    if {$low > [get $name cx]} {
+        rect m2 $s3 $s2 $high $s4
+    } else {
+        rect m2 $low $s2 $s1 $s4
+    }
+    rect m2 $low [expr {min($y1, $s2)}] $high [expr {max($y2, $s4)}]
+}
+
+proc tap_point {name} {
+    via [middle $name tap x] [middle $name tap y] 2 3 0.32 0.8
+    return [list [middle $name tap x] [middle $name tap y]]
+}
+
+# Places a transistor with its outline's bottom at y.
+proc stand {name device parameters x y side} {
+    fet $name $device $parameters $x [expr {$y + [fet_half_height $parameters $device]}] $side
+}
+
+# Via from a metal 2 spine of a transistor up to metal 3 at x; returns the point.
+proc point {name key x} {
+    via $x [middle $name $key y] 2 3 0.32 0.5
+    return [list $x [middle $name $key y]]
+}
+
+proc join_points {first second {width 0.5}} {
+    wire m3 $width [list {*}$first [lindex $first 0] [lindex $second 1] {*}$second]
+}
+
+# Draws a pair mirrored about the centre line; the west one is name_w at -x, gate toward side_w.
+proc mirrored {name_w name_e device parameters x y side_w} {
+    set side_e [expr {$side_w eq "w" ? "e" : "w"}]
+    stand $name_w $device $parameters [expr {-$x}] $y $side_w
+    stand $name_e $device $parameters $x $y $side_e
+}
+
+# ISOLATED P-WELL
+# Deep n-well over the region, an n-well ring over its edge (0.4 um out, 1.03 um in) and an n tap along
+# the edge, brought up to metal 1 on the east side. The p-well inside is isolated from the substrate.
+proc deep_well {x1 y1 x2 y2} {
+    rect dnwell $x1 $y1 $x2 $y2
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y1 + 1.03}]
+    rect nwell [expr {$x1 - 0.4}] [expr {$y2 - 1.03}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x1 + 1.03}] [expr {$y2 + 0.4}]
+    rect nwell [expr {$x2 - 1.03}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect nsd [expr {$a - 0.185}] [expr {$b - 0.185}] [expr {$c + 0.185}] [expr {$d + 0.185}]
+        rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list [expr {$x1 + 0.3}] $y1 [expr {$x2 - 0.3}] $y1  [expr {$x1 + 0.3}] $y2 [expr {$x2 - 0.3}] $y2 \
+        $x1 [expr {$y1 + 0.3}] $x1 [expr {$y2 - 0.3}]  $x2 [expr {$y1 + 0.3}] $x2 [expr {$y2 - 0.3}]] {
+        rect nsc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    rect m1 [expr {$x2 - 0.145}] [expr {$y1 + 0.3}] [expr {$x2 + 0.145}] [expr {$y2 - 0.3}]
+    rect mcon [expr {$x2 - 0.085}] [expr {$y1 + 0.5}] [expr {$x2 + 0.085}] [expr {$y2 - 0.5}]
+}
+
+# Copies everything drawn so far, mirrored about x = 0.
+proc mirror_copy {} {
+    box values -10000um -10000um 10000um 10000um
+    select area
+    lassign [select bbox] x1 y1 x2 y2
+    copy e [grid [expr {-($x1 + $x2)}]]um
+    sideways
+    select clear
 }
