@@ -172,3 +172,290 @@ proc middle {name key axis} {
     }
     return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
 }
+
+# TRANSISTORS WITH RISERS
+# Every terminal of these devices ends in a riser toward a routing channel on one side of the device (dir 1
+# for a channel above, -1 for one below). Drains and gates face the channel, and sources run to a spine on
+# the far side and come round the ring on the source riser.
+
+# Gate contact row and guard ring, each measured from the edge of the diffusion.
+proc fet_offsets {device} {
+    if {[string match *pfet* $device]} {
+        return {0.32 0.83}
+    }
+    return {0.275 0.785}
+}
+
+# One source or drain stripe into metal 2, with a strip toward (1 up, -1 down) that ends at end.
+proc stripe_strip {xs cy half toward end} {
+    if {$half >= 0.4} {
+        rect m1 [expr {$xs - 0.145}] [expr {$cy - $toward * 0.1}] [expr {$xs + 0.145}] [expr {$cy + $toward * $half}]
+        rect via1 [expr {$xs - 0.13}] $cy [expr {$xs + 0.13}] [expr {$cy + $toward * ($half - 0.1)}]
+        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.05}] [expr {$xs + 0.13}] $end
+    } else {
+        rect m1 [expr {$xs - 0.145}] [expr {$cy - $half}] [expr {$xs + 0.145}] [expr {$cy + $half}]
+        rect via1 [expr {$xs - 0.13}] [expr {$cy - 0.13}] [expr {$xs + 0.13}] [expr {$cy + 0.13}]
+        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.16}] [expr {$xs + 0.13}] $end
+    }
+}
+
+# Ring tie in metal 1 and 2 on the side at tap_x, reaching 0.5 um outward (outward -1 west, 1 east).
+proc ring_tie {tap_x cy ring_y outward} {
+    rect m1 [expr {$tap_x - 0.16}] [expr {$cy - $ring_y + 0.1}] [expr {$tap_x + 0.16}] [expr {$cy + $ring_y - 0.1}]
+    rect via1 [expr {$tap_x - 0.13}] [expr {$cy - $ring_y + 0.3}] [expr {$tap_x + 0.13}] [expr {$cy + $ring_y - 0.3}]
+    rect m2 [expr {$tap_x - $outward * 0.13}] [expr {$cy - $ring_y + 0.2}] [expr {$tap_x + $outward * 0.5}] [expr {$cy + $ring_y - 0.2}]
+}
+
+# A single device of any finger count. Gate rows on both edges (short gates alternate their contacts) join
+# outside the ring on gate_side and rise from there. tie is source (ring on the source riser), body (ring
+# on a riser of its own) or none (an NMOS left to the substrate).
+proc fet {name device parameters x y gate_side {tie source} {dir 1}} {
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    set nf [dict get $parameters nf]
+    set pitch [finger_pitch $parameters $device]
+    lassign [fet_offsets $device] pad_offset ring_offset
+    set side [expr {$gate_side eq "w" ? -1 : 1}]
+    set extra {}
+    if {$tie ne "none"} {
+        lappend extra [expr {$side < 0 ? "viagr" : "viagl"}] 100
+    }
+    lassign [place $name $device [concat $parameters $extra] $x $y] cx cy
+
+    set half [expr {$w / 2.0}]
+    set diff [expr {$nf * $pitch / 2.0 + 0.145}]
+    set ring_x [expr {$diff + 0.425}]
+    set ring_y [expr {$half + $ring_offset}]
+    set near [expr {$cy + $dir * ($ring_y + 1.3)}]
+    set back [expr {$cy - $dir * ($ring_y + 1.3)}]
+
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        set toward [expr {($i % 2 ? 1 : -1) * $dir}]
+        stripe_strip $xs $cy $half $toward [expr {$cy + $toward * ($ring_y + 0.6)}]
+    }
+    rect m2 [expr {$cx - $diff - 0.1}] [expr {$cy + $dir * ($ring_y + 0.5)}] [expr {$cx + $diff + 0.1}] $near
+
+    # gate rows, joined outside the ring
+    set row [expr {$half + $pad_offset}]
+    set last_finger [expr {$cx - $side * (($nf - 1) * $pitch / 2.0 + max(0.145, $l / 2.0))}]
+    set gate_x [expr {$cx + $side * ($ring_x + 0.5)}]
+    foreach y_row [list [expr {$cy + $row}] [expr {$cy - $row}]] {
+        rect m1 [expr {$gate_x + $side * 0.2}] [expr {$y_row - 0.115}] $last_finger [expr {$y_row + 0.115}]
+    }
+    rect m1 [expr {$gate_x - 0.22}] [expr {$cy - $row - 0.115}] [expr {$gate_x + 0.22}] [expr {$cy + $row + 0.115}]
+    via $gate_x $cy 1 2 0.32 [expr {max(0.6, $w - 1.0)}]
+    rect m2 [expr {$gate_x - 0.16}] $cy [expr {$gate_x + 0.16}] $near
+
+    # ring tie, source spine and risers on the other side
+    set tap_x [expr {$cx - $side * $ring_x}]
+    set body_x {}
+    if {$tie ne "none"} {
+        ring_tie $tap_x $cy $ring_y [expr {-$side}]
+    }
+    if {$tie eq "body"} {
+        set body_x [expr {$cx - $side * ($ring_x + 0.25)}]
+        rect m2 [expr {$body_x - 0.25}] $cy [expr {$body_x + 0.25}] $near
+        set source_x [expr {$cx - $side * ($ring_x + 1.15)}]
+    } else {
+        set source_x [expr {$cx - $side * ($ring_x + 0.75)}]
+    }
+    rect m2 [expr {$cx + $side * ($diff + 0.1)}] [expr {$cy - $dir * ($ring_y + 0.5)}] [expr {$source_x - $side * 0.25}] $back
+    rect m2 [expr {$source_x - 0.25}] $back [expr {$source_x + 0.25}] $near
+
+    set reach [list [expr {$gate_x + $side * 0.3}] [expr {$source_x - $side * 0.35}] [expr {$cx - $ring_x - 0.4}] [expr {$cx + $ring_x + 0.4}]]
+    set ::device($name) [dict create cx $cx cy $cy near $near back $back \
+        drain $cx gate $gate_x source $source_x body $body_x \
+        west [tcl::mathfunc::min {*}$reach] east [tcl::mathfunc::max {*}$reach]]
+}
+
+# A row of equal units on one diffusion, each unit two fingers round its own drain stripe, so that every
+# drain can leave for its own net. pattern lists {drain gate} for each unit, with {- -} for a dummy, whose
+# drain and gate join the sources. Neighbouring units of one gate share a contact row, which rises from a
+# source stripe inside it, or from the row's end for a lone unit there. tie joins the ring to the sources.
+proc unit_row {name device unit pattern x y {tie 0} {dir 1}} {
+    set w [dict get $unit w]
+    set l [dict get $unit l]
+    set units [llength $pattern]
+    set nf [expr {2 * $units}]
+    set parameters [list w $w l $l nf $nf]
+    set pitch [finger_pitch $parameters $device]
+    lassign [fet_offsets $device] pad_offset ring_offset
+    set extra {}
+    if {$tie} {
+        lappend extra viagl 100
+    }
+    lassign [place $name $device [concat $parameters $extra] $x $y] cx cy
+
+    set half [expr {$w / 2.0}]
+    set diff [expr {$nf * $pitch / 2.0 + 0.145}]
+    set ring_x [expr {$diff + 0.425}]
+    set ring_y [expr {$half + $ring_offset}]
+    set near [expr {$cy + $dir * ($ring_y + 1.3)}]
+    set back [expr {$cy - $dir * ($ring_y + 1.3)}]
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend stripes [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+
+    # drains toward the channel, sources and dummies to the spine
+    set drains [dict create]
+    foreach xs $stripes i [lsearch -all $stripes *] {
+        set drain [expr {$i % 2 ? [lindex $pattern [expr {$i / 2}] 0] : "-"}]
+        if {$drain eq "-"} {
+            stripe_strip $xs $cy $half [expr {-$dir}] [expr {$cy - $dir * ($ring_y + 0.6)}]
+        } else {
+            stripe_strip $xs $cy $half $dir $near
+            dict lappend drains $drain $xs
+        }
+    }
+
+    # gate rows
+    set gates [dict create]
+    set y_row [expr {$cy + $dir * ($half + $pad_offset)}]
+    set y_via [expr {$y_row + $dir * 0.4}]
+    set first 0
+    for {set u 0} {$u < $units} {incr u} {
+        set gate [lindex $pattern $u 1]
+        if {$gate eq "-"} {
+            # dummy: its contact row drops onto its own drain stripe, which is on the sources
+            set xs [lindex $stripes [expr {2 * $u + 1}]]
+            rect m1 [expr {[lindex $stripes [expr {2 * $u}]] + 0.165}] [expr {$y_row - 0.115}] \
+                [expr {[lindex $stripes [expr {2 * $u + 2}]] - 0.165}] [expr {$y_row + 0.115}]
+            rect m1 [expr {$xs - 0.115}] [expr {$cy + $dir * ($half - 0.2)}] [expr {$xs + 0.115}] $y_row
+            set first [expr {$u + 1}]
+            continue
+        }
+        if {$u < $units - 1 && [lindex $pattern [expr {$u + 1}] 1] eq $gate} {
+            continue
+        }
+        if {$u > $first} {
+            set exit [expr {2 * $first + 2}]
+        } elseif {$first == 0} {
+            set exit 0
+        } elseif {$u == $units - 1} {
+            set exit $nf
+        } else {
+            error "$name: lone unit $u inside the row has no way out for its gate"
+        }
+        set low [expr {($first == 0 && $exit == 0) ? [lindex $stripes 0] - 0.145 : [lindex $stripes [expr {2 * $first}]] + 0.165}]
+        set high [expr {($u == $units - 1 && $exit == $nf) ? [lindex $stripes end] + 0.145 : [lindex $stripes [expr {2 * $u + 2}]] - 0.165}]
+        rect m1 $low [expr {$y_row - 0.115}] $high [expr {$y_row + 0.115}]
+        set xs [lindex $stripes $exit]
+        rect m1 [expr {$xs - 0.145}] [expr {$y_row - $dir * 0.115}] [expr {$xs + 0.145}] [expr {$y_via + $dir * 0.2}]
+        rect via1 [expr {$xs - 0.13}] [expr {$y_via - 0.13}] [expr {$xs + 0.13}] [expr {$y_via + 0.13}]
+        rect m2 [expr {$xs - 0.13}] [expr {$y_via - $dir * 0.16}] [expr {$xs + 0.13}] $near
+        dict lappend gates $gate $xs
+        set first [expr {$u + 1}]
+    }
+
+    # source spine, riser and ring tie on the west side
+    set source_x [expr {$cx - $ring_x - 0.75}]
+    if {$tie} {
+        ring_tie [expr {$cx - $ring_x}] $cy $ring_y -1
+    }
+    rect m2 [expr {$source_x - 0.25}] [expr {$cy - $dir * ($ring_y + 0.5)}] [expr {$cx + $diff + 0.1}] $back
+    rect m2 [expr {$source_x - 0.25}] $back [expr {$source_x + 0.25}] $near
+
+    set ::device($name) [dict create cx $cx cy $cy near $near back $back \
+        drains $drains gates $gates source $source_x \
+        west [expr {$source_x - 0.35}] east [expr {$cx + $ring_x + 0.4}]]
+}
+
+# Half width of a unit row or a single device, for placing it before it is drawn.
+proc row_half_width {device parameters {riser 1.2}} {
+    set pitch [finger_pitch $parameters $device]
+    expr {[dict get $parameters nf] * $pitch / 2.0 + 0.57 + $riser}
+}
+
+proc row_half_height {device parameters} {
+    lassign [fet_offsets $device] pad_offset ring_offset
+    expr {[dict get $parameters w] / 2.0 + $ring_offset + 1.3}
+}
+
+# ROUTING CHANNEL
+# Horizontal metal 3 tracks, one a net. The tier below rises to them in metal 2 and the tier above comes
+# down in metal 4, so that risers from the two tiers never meet.
+proc channel {bottom nets {pitch 1.0}} {
+    array unset ::track
+    array unset ::track_span
+    set y [expr {$bottom + 0.5}]
+    foreach net $nets {
+        set ::track($net) $y
+        set ::track_span($net) {}
+        set y [expr {$y + $pitch}]
+    }
+    set ::channel_top [expr {$y - $pitch + 0.5}]
+    return $::channel_top
+}
+
+proc attach {net x y} {
+    set track $::track($net)
+    if {$y < $track} {
+        rect m2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $track
+        via $x $track 2 3
+    } else {
+        set entry [expr {$::channel_top + 0.6}]
+        rect m2 [expr {$x - 0.16}] $entry [expr {$x + 0.16}] [expr {max($y, $entry)}]
+        via $x $entry 2 4 0.32 0.8
+        rect m4 [expr {$x - 0.2}] $track [expr {$x + 0.2}] $entry
+        via $x $track 3 4
+    }
+    lappend ::track_span($net) $x
+}
+
+proc draw_tracks {} {
+    foreach net [array names ::track] {
+        set span $::track_span($net)
+        if {[llength $span] == 0} {
+            error "track $net has no connection"
+        }
+        set y $::track($net)
+        rect m3 [expr {[tcl::mathfunc::min {*}$span] - 0.3}] [expr {$y - 0.25}] \
+            [expr {[tcl::mathfunc::max {*}$span] + 0.3}] [expr {$y + 0.25}]
+    }
+}
+
+# Every drain, gate, source and body riser of a device drawn by fet or unit_row into its nets' tracks.
+# nets maps drain, gate, source and body to net names for a fet.
+proc attach_fet {name nets} {
+    set y [get $name near]
+    dict for {terminal net} $nets {
+        attach $net [get $name $terminal] $y
+    }
+}
+
+proc attach_row {name source} {
+    set y [get $name near]
+    foreach key {drains gates} {
+        dict for {net places} [get $name $key] {
+            foreach x $places {
+                attach $net $x $y
+            }
+        }
+    }
+    attach $source [get $name source] $y
+}
+
+# KIT CELLS
+# A standard cell from the kit's Magic views, its lower left corner at (x, y), with a tap cell on its west
+# side for the well and substrate. Returns the cell's origin.
+proc kit_cell {name cell x y} {
+    addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+    foreach part [list sky130_fd_sc_hd__tapvpwrvgnd_1 $cell] instance [list ${name}_tap $name] offset {0 0.46} {
+        box values [grid [expr {$x + $offset}]]um [grid $y]um [grid [expr {$x + $offset}]]um [grid $y]um
+        getcell $part
+        identify $instance
+    }
+    select clear
+    return [list [expr {$x + 0.46}] $y]
+}
+
+# li to metal 2 on a cell's pin.
+proc pin_via {x y} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
