@@ -7,6 +7,7 @@ xreplica ibias_cs vbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 
 * DRAIN LOW-PASS
 * 50 kohm with 0.1 pF, near 5 ns, takes the tone on xcs down by 9. At 15 ns the core's path through
 * M2's drain lagged, and the bit-4 decision at ss_cold kept a trial that the settled amplitudes reject.
+* The resistor is drawn as two stripes of 25.5 um in series.
 xrfilter xcs setpoint vss sky130_fd_pr__res_high_po w=0.35 l=51
 xcfilter setpoint vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
 * 1 uA through the filter resistor holds the replica's drain 45 to 70 mV below M2's. With the drains equal,
@@ -15,35 +16,38 @@ xoffset setpoint nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 p
 
 * AMPLIFIER BIAS
 * one unit of the bias's mirror, 10 uA
-xpbias nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpbias nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
 * near 0.1 V of overdrive, so the tail keeps its current with the inputs near 0.55 V
-xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 * same as xnbias, feeds the cascode bias
-xncas vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xncas vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 * W/L of 1 puts vcasp about 1.1 V below vdd, which leaves the top devices near 0.4 V
 xpcas vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
 * same as xnbias, 10 uA
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* weak inversion at 5 uA for a low Vgs, which sets the lowest input level
-xinplus fold_plus ibias_cs tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+* weak inversion at 5 uA for a low Vgs, which sets the lowest input level. Each side is two units
+* of W 5, drawn in the order plus, minus, minus, plus.
+xinplus1 fold_plus ibias_cs tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16
+xinplus2 fold_plus ibias_cs tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16
 * same as xinplus
-xinminus fold_minus setpoint tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xinminus1 fold_minus setpoint tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16
+xinminus2 fold_minus setpoint tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16
 
 * FOLDED BRANCHES
 * one unit each, 5 uA left for each folded branch
-xtopplus fold_plus vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtopplus fold_plus vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
 * same as xtopplus
-xtopminus fold_minus vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtopminus fold_minus vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
 * W/L 24 at 5 uA, near 0.1 V of overdrive
 xcasplus mirror vcasp fold_plus vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * same as xcasplus
 xcasminus drive vcasp fold_minus vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * Vgs near 0.6 V, close to the output's level, so both sides of the mirror sit at similar drain voltages
-xmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16
 * same as xmirror
-xout drive mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xout drive mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16
 
 * WAIT SWITCH
 * During the search's wait the replica is a diode, so the DAC's current charges the gate network.
