@@ -1,7 +1,8 @@
 # DEVICES
-# A unit is two fingers round its own drain, so w is half the unit's width.
+# A unit is two fingers round its own drain. A mirror unit of W 24 is two fingers of 12.
 set mirror_unit {w 12 l 1}
-set beta_unit   {w 5 l 1}
+set beta_unit   {w 10 l 1}
+set ma    {w 10 l 1 nf 1}
 set msd   {w 8 l 1 nf 1}
 set msk   {w 1 l 1 nf 1}
 set moffn {w 2 l 0.15 nf 1}
@@ -18,8 +19,8 @@ foreach {drain count} {- 1 ibias_sink 5 ibias_bufp 5 vbn 1 vbp 1 ibias_cs 2 ibia
         lappend mirror_pattern [list $drain [expr {$drain eq "-" ? "-" : "vbp"}]]
     }
 }
-set beta_west {{- -} {vbp vbn_loop} {vbp vbn_loop}}
-set beta_east {{vbp vbn_loop} {vbp vbn_loop} {- -}}
+set beta_west {{- -} {vbp vbn_loop}}
+set beta_east {{vbp vbn_loop} {- -}}
 
 set gds_file build/layout/bias.gds
 
@@ -31,27 +32,18 @@ set pfet sky130_fd_pr__pfet_01v8
 # START
 begin_cell bias
 
-set top [channel 0 {vss source_b vbn_loop vbn start en_b en vbp vdd gate_supply
-    ibias_sink ibias_cs ibias_bufp ibias_bufn ibias_det ibias_cmp}]
-
-# Centre of a device whose channel side lies clear of the tracks, dir 1 below them and -1 above.
-proc tier_y {device parameters dir} {
-    if {$dir > 0} {
-        return [expr {-0.6 - [row_half_height $device $parameters]}]
-    }
-    return [expr {$::channel_top + 1.0 + [row_half_height $device $parameters]}]
-}
+channel 0 {vss source_b vbn_loop vbn start en_b en vbp vdd gate_supply
+    ibias_sink ibias_cs ibias_bufp ibias_bufn ibias_det ibias_cmp}
 
 # NMOS TIER
 res xrs $rs 0 [expr {-1.0 - [dict get $rs l] / 2.0 - 2.95}]
-set x [expr {[get xrs east] + 1.5}]
 
-set half [row_half_width $nfet [concat $beta_unit nf 6]]
-unit_row xbeta_w $nfet $beta_unit $beta_west [expr {$x + $half}] [tier_y $nfet [concat $beta_unit nf 6] 1]
-set half [row_half_width $nfet [concat $beta_unit nf 2]]
-unit_row xma $nfet $beta_unit {{vbn vbn}} [expr {[get xbeta_w east] + 0.6 + $half}] [tier_y $nfet [concat $beta_unit nf 2] 1] 1
-set half [row_half_width $nfet [concat $beta_unit nf 6]]
-unit_row xbeta_e $nfet $beta_unit $beta_east [expr {[get xma east] + 0.6 + $half}] [tier_y $nfet [concat $beta_unit nf 6] 1]
+# beta multiplier: D B B | A | B B D, where each B is one finger of Mb
+set parameters [row_params $beta_unit $beta_west]
+set half [row_half_width $nfet $parameters]
+unit_row xbeta_w $nfet $beta_unit $beta_west [expr {[get xrs east] + 1.5 + $half}] [tier_y $nfet $parameters 1]
+fet xma $nfet $ma [expr {[get xbeta_w east] + 1.0 + [row_half_width $nfet $ma 1.6]}] [tier_y $nfet $ma 1] e
+unit_row xbeta_e $nfet $beta_unit $beta_east [expr {[get xma east] + 1.0 + $half}] [tier_y $nfet $parameters 1]
 
 set x [get xbeta_e east]
 foreach {name parameters side} [list xmsd $msd e xmsk $msk e xmoffn $moffn e xmoffs $moffs e] {
@@ -60,17 +52,11 @@ foreach {name parameters side} [list xmsd $msd e xmsk $msk e xmoffn $moffn e xmo
     set x [get $name east]
 }
 
-# en inverter, its supply rails drawn out to the east for their risers
-lassign [kit_cell xinv sky130_fd_sc_hd__inv_1 [expr {$x + 2.0}] -5.0] inv_x inv_y
-rect m1 [expr {$inv_x + 1.38}] [expr {$inv_y + 2.48}] [expr {$inv_x + 2.4}] [expr {$inv_y + 2.96}]
-rect m1 [expr {$inv_x + 1.38}] [expr {$inv_y - 0.24}] [expr {$inv_x + 3.2}] [expr {$inv_y + 0.24}]
-via [expr {$inv_x + 2.1}] [expr {$inv_y + 2.72}] 1 2
-via [expr {$inv_x + 2.9}] $inv_y 1 2
-pin_via [expr {$inv_x + 0.40}] [expr {$inv_y + 1.195}]
-pin_via [expr {$inv_x + 0.935}] [expr {$inv_y + 1.9}]
+# en inverter
+set inverter_points [inverter xinv [expr {$x + 2.0}] -5.0]
 
 # PMOS TIER
-set parameters [concat $mirror_unit nf [expr {2 * [llength $mirror_pattern]}]]
+set parameters [row_params $mirror_unit $mirror_pattern]
 unit_row xmirror $pfet $mirror_unit $mirror_pattern [row_half_width $pfet $parameters] [tier_y $pfet $parameters -1] 1 -1
 set x [get xmirror east]
 foreach {name parameters side} [list xmsu $msu e xmoffp $moffp e xmgate $mgate e] {
@@ -88,16 +74,15 @@ rect m2 [lindex $pad 0] [expr {[lindex $pad 1] - 0.3}] [expr {$x + 0.2}] [expr {
 attach vss $x [lindex $pad 1]
 
 attach_row xbeta_w source_b
-attach_row xma vss
+attach_fet xma {drain vbn gate vbn source vss}
 attach_row xbeta_e source_b
 attach_fet xmsd {drain start gate vbn source vss}
 attach_fet xmsk {drain vbp gate start source vss}
 attach_fet xmoffn {drain vbn gate en_b source vss}
 attach_fet xmoffs {drain start gate en_b source vss}
-attach en [expr {$inv_x + 0.40}] [expr {$inv_y + 1.195}]
-attach en_b [expr {$inv_x + 0.935}] [expr {$inv_y + 1.9}]
-attach vdd [expr {$inv_x + 2.1}] [expr {$inv_y + 2.72}]
-attach vss [expr {$inv_x + 2.9}] $inv_y
+foreach net {en en_b vdd vss} {x y} $inverter_points {
+    attach $net $x $y
+}
 
 attach_row xmirror vdd
 attach_fet xmsu {drain start gate en_b source vdd}

@@ -451,6 +451,35 @@ proc kit_cell {name cell x y} {
     return [list [expr {$x + 0.46}] $y]
 }
 
+# Centre of a device whose channel side lies clear of the tracks, dir 1 below them and -1 above.
+proc tier_y {device parameters dir} {
+    if {$dir > 0} {
+        return [expr {-0.6 - [row_half_height $device $parameters]}]
+    }
+    return [expr {$::channel_top + 1.0 + [row_half_height $device $parameters]}]
+}
+
+proc row_params {unit pattern} {
+    concat $unit nf [expr {2 * [llength $pattern]}]
+}
+
+# The kit's inv_1 below the channel, its rails drawn out to the east. Returns the riser points of
+# A, Y, VPWR and VGND.
+proc inverter {name x y} {
+    lassign [kit_cell $name sky130_fd_sc_hd__inv_1 $x $y] x y
+    rect m1 [expr {$x + 1.38}] [expr {$y + 2.48}] [expr {$x + 2.4}] [expr {$y + 2.96}]
+    rect m1 [expr {$x + 1.38}] [expr {$y - 0.24}] [expr {$x + 3.2}] [expr {$y + 0.24}]
+    set points [list [expr {$x + 0.40}] [expr {$y + 1.195}] [expr {$x + 0.935}] [expr {$y + 1.9}] \
+        [expr {$x + 2.1}] [expr {$y + 2.72}] [expr {$x + 2.9}] $y]
+    foreach {px py} [lrange $points 0 3] {
+        pin_via $px $py
+    }
+    foreach {px py} [lrange $points 4 7] {
+        via $px $py 1 2
+    }
+    return $points
+}
+
 # li to metal 2 on a cell's pin.
 proc pin_via {x y} {
     rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]

@@ -30,17 +30,6 @@ begin_cell cs_bias
 
 channel 0 {vss tail nbias mirror fold_plus fold_minus vcasp drive vbias ibias_cs setpoint xcs settle en en_b vbp vdd}
 
-proc tier_y {device parameters dir} {
-    if {$dir > 0} {
-        return [expr {-0.6 - [row_half_height $device $parameters]}]
-    }
-    return [expr {$::channel_top + 1.0 + [row_half_height $device $parameters]}]
-}
-
-proc row_params {unit pattern} {
-    concat $unit nf [expr {2 * [llength $pattern]}]
-}
-
 # NMOS TIER
 # drain low-pass at the west end
 res xrfilter $rfilter 0 [expr {-1.0 - [dict get $rfilter l] / 2.0 - 2.95}] 2
@@ -59,14 +48,8 @@ foreach {name parameters tie} [list xreplica $replica source xwait $wait none xo
     set x [get $name east]
 }
 
-# en inverter, its supply rails drawn out to the east for their risers
-lassign [kit_cell xinv sky130_fd_sc_hd__inv_1 [expr {$x + 2.0}] -5.0] inv_x inv_y
-rect m1 [expr {$inv_x + 1.38}] [expr {$inv_y + 2.48}] [expr {$inv_x + 2.4}] [expr {$inv_y + 2.96}]
-rect m1 [expr {$inv_x + 1.38}] [expr {$inv_y - 0.24}] [expr {$inv_x + 3.2}] [expr {$inv_y + 0.24}]
-via [expr {$inv_x + 2.1}] [expr {$inv_y + 2.72}] 1 2
-via [expr {$inv_x + 2.9}] $inv_y 1 2
-pin_via [expr {$inv_x + 0.40}] [expr {$inv_y + 1.195}]
-pin_via [expr {$inv_x + 0.935}] [expr {$inv_y + 1.9}]
+# en inverter
+set inverter_points [inverter xinv [expr {$x + 2.0}] -5.0]
 
 # PMOS TIER
 # the cascodes on either side of the folded branches' sources
@@ -105,10 +88,9 @@ attach_fet xreplica {drain ibias_cs gate vbias source vss}
 attach_fet xwait {drain ibias_cs gate settle source vbias}
 attach_fet xoff {drain vbias gate en_b source vss}
 attach_fet xoffset {drain setpoint gate nbias source vss}
-attach en [expr {$inv_x + 0.40}] [expr {$inv_y + 1.195}]
-attach en_b [expr {$inv_x + 0.935}] [expr {$inv_y + 1.9}]
-attach vdd [expr {$inv_x + 2.1}] [expr {$inv_y + 2.72}]
-attach vss [expr {$inv_x + 2.9}] $inv_y
+foreach net {en en_b vdd vss} {x y} $inverter_points {
+    attach $net $x $y
+}
 
 attach_row xtop_row vdd
 attach_fet xcasplus {drain mirror gate vcasp source fold_plus body vdd}
