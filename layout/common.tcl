@@ -318,7 +318,8 @@ proc unit_row {name device unit pattern x y {tie 0} {dir 1}} {
     for {set u 0} {$u < $units} {incr u} {
         set gate [lindex $pattern $u 1]
         if {$gate eq "-"} {
-            # dummy: its contact row drops onto its own drain stripe, which is on the sources
+            # dummy: its contact row drops onto its own drain stripe, which is on the sources. LVS drops a
+            # dummy only when its gate is on that net too.
             set xs [lindex $stripes [expr {2 * $u + 1}]]
             rect m1 [expr {[lindex $stripes [expr {2 * $u}]] + 0.165}] [expr {$y_row - 0.115}] \
                 [expr {[lindex $stripes [expr {2 * $u + 2}]] - 0.165}] [expr {$y_row + 0.115}]
