@@ -32,8 +32,18 @@ set pfet sky130_fd_pr__pfet_01v8
 # START
 begin_cell bias
 
-channel 0 {vss source_b vbn_loop vbn start en_b en vbp vdd gate_supply
+channel 0 {start vss source_b vbn_loop vbn en_b en vbp vdd gate_supply
     ibias_sink ibias_cs ibias_bufp ibias_bufn ibias_det ibias_cmp}
+
+# PMOS TIER
+set parameters [row_params $mirror_unit $mirror_pattern]
+unit_row xmirror $pfet $mirror_unit $mirror_pattern [row_half_width $pfet $parameters] [tier_y $pfet $parameters -1] 1 -1
+set x [get xmirror east]
+foreach {name parameters side} [list xmoffp $moffp e xmgate $mgate e] {
+    set half [row_half_width $pfet $parameters 1.6]
+    fet $name $pfet $parameters [expr {$x + 1.0 + $half}] [tier_y $pfet $parameters -1] $side source -1
+    set x [get $name east]
+}
 
 # NMOS TIER
 res xrs $rs 0 [expr {-1.0 - [dict get $rs l] / 2.0 - 2.95}]
@@ -45,23 +55,19 @@ unit_row xbeta_w $nfet $beta_unit $beta_west [expr {[get xrs east] + 1.5 + $half
 fet xma $nfet $ma [expr {[get xbeta_w east] + 1.0 + [row_half_width $nfet $ma 1.6]}] [tier_y $nfet $ma 1] e
 unit_row xbeta_e $nfet $beta_unit $beta_east [expr {[get xma east] + 1.0 + $half}] [tier_y $nfet $parameters 1]
 
-set x [get xbeta_e east]
-foreach {name parameters side} [list xmsd $msd e xmsk $msk e xmoffn $moffn e xmoffs $moffs e] {
+fet xmoffn $nfet $moffn [expr {[get xbeta_e east] + 1.0 + [row_half_width $nfet $moffn 1.6]}] [tier_y $nfet $moffn 1] e
+set inverter_points [inverter xinv [expr {[get xmoffn east] + 2.0}] -5.0]
+
+# START-UP
+# The pull-up charges start with well under a microamp, so every femtofarad on start delays the
+# bias's start by a few nanoseconds at ss_cold. The pull-up sits in this tier beside the devices on
+# start, which keeps start off the upper tier's risers.
+set x [expr {[lindex $inverter_points 6] + 1.0}]
+fet xmsu $pfet $msu [expr {$x + 1.0 + [row_half_width $pfet $msu 1.6]}] [tier_y $pfet $msu 1] e
+set x [get xmsu east]
+foreach {name parameters} [list xmsd $msd xmsk $msk xmoffs $moffs] {
     set half [row_half_width $nfet $parameters 1.6]
-    fet $name $nfet $parameters [expr {$x + 1.0 + $half}] [tier_y $nfet $parameters 1] $side
-    set x [get $name east]
-}
-
-# en inverter
-set inverter_points [inverter xinv [expr {$x + 2.0}] -5.0]
-
-# PMOS TIER
-set parameters [row_params $mirror_unit $mirror_pattern]
-unit_row xmirror $pfet $mirror_unit $mirror_pattern [row_half_width $pfet $parameters] [tier_y $pfet $parameters -1] 1 -1
-set x [get xmirror east]
-foreach {name parameters side} [list xmsu $msu e xmoffp $moffp e xmgate $mgate e] {
-    set half [row_half_width $pfet $parameters 1.6]
-    fet $name $pfet $parameters [expr {$x + 1.0 + $half}] [tier_y $pfet $parameters -1] $side source -1
+    fet $name $nfet $parameters [expr {$x + 1.0 + $half}] [tier_y $nfet $parameters 1] e
     set x [get $name east]
 }
 

@@ -234,7 +234,11 @@ proc fet {name device parameters x y gate_side {tie source} {dir 1}} {
         set toward [expr {($i % 2 ? 1 : -1) * $dir}]
         stripe_strip $xs $cy $half $toward [expr {$cy + $toward * ($ring_y + 0.6)}]
     }
-    rect m2 [expr {$cx - $diff - 0.1}] [expr {$cy + $dir * ($ring_y + 0.5)}] [expr {$cx + $diff + 0.1}] $near
+    # the drain spine covers the drain stripes only, to keep the drain light
+    set first_drain [expr {$cx + (1 - $nf / 2.0) * $pitch}]
+    set last_drain [expr {$cx + (($nf % 2 ? $nf : $nf - 1) - $nf / 2.0) * $pitch}]
+    set drain_x [expr {($first_drain + $last_drain) / 2.0}]
+    rect m2 [expr {$first_drain - 0.4}] [expr {$cy + $dir * ($ring_y + 0.5)}] [expr {$last_drain + 0.4}] $near
 
     # gate rows, joined outside the ring
     set row [expr {$half + $pad_offset}]
@@ -265,7 +269,7 @@ proc fet {name device parameters x y gate_side {tie source} {dir 1}} {
 
     set reach [list [expr {$gate_x + $side * 0.3}] [expr {$source_x - $side * 0.35}] [expr {$cx - $ring_x - 0.4}] [expr {$cx + $ring_x + 0.4}]]
     set ::device($name) [dict create cx $cx cy $cy near $near back $back \
-        drain $cx gate $gate_x source $source_x body $body_x \
+        drain $drain_x gate $gate_x source $source_x body $body_x \
         west [tcl::mathfunc::min {*}$reach] east [tcl::mathfunc::max {*}$reach]]
 }
 
