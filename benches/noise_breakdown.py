@@ -23,7 +23,7 @@ GROUPS = {
     "cg_bias": ["xdut.xcore.xcg.*"],
     "buffers": ["xdut.xbufp.*", "xdut.xbufn.*", "xdut.xbias.xobuf*"],
     "bias": ["xdut.xbias.*"],
-    "detectors": ["xdut.xdet*", "xdut.xaverage.*", "xdut.xcmp.*"],
+    "detectors": ["xdut.xdetectors.*", "xdut.xcmp.*"],
 }
 
 

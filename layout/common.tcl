@@ -180,6 +180,61 @@ proc middle {name key axis} {
 # rows are strapped in metal 1 and leave through the ring on gate_side (w or e) to a via stack, and
 # the ring is tied in metal 2 on the other side. A PMOS ring is the n-well tap.
 proc transistor {name device parameters x y gate_side {gate_top 3}} {
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    set nf [dict get $parameters nf]
+    set pitch [finger_pitch $parameters sky130_fd_pr__$device]
+    set side [expr {$gate_side eq "w" ? -1 : 1}]
+    set tap_via [expr {$side < 0 ? "viagr" : "viagl"}]
+    lassign [place $name sky130_fd_pr__$device [concat $parameters $tap_via 100] $x $y] cx cy
+
+    set half [expr {$w / 2.0}]
+    set diff [expr {$nf * $pitch / 2.0 + 0.145}]
+    set ring_x [expr {$diff + 0.425}]
+    set ring_y [expr {$half + 0.785}]
+
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        set toward [expr {$i % 2 ? 1 : -1}]
+        set inner [expr {$cy - $toward * 0.1}]
+        rect m1 [expr {$xs - 0.145}] $inner [expr {$xs + 0.145}] [expr {$cy + $toward * $half}]
+        rect via1 [expr {$xs - 0.13}] $cy [expr {$xs + 0.13}] [expr {$cy + $toward * ($half - 0.1)}]
+        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.05}] [expr {$xs + 0.13}] [expr {$cy + $toward * ($ring_y + 0.6)}]
+    }
+    set drain [list [expr {$cx - $diff - 0.1}] [expr {$cy + $ring_y + 0.5}] [expr {$cx + $diff + 0.1}] [expr {$cy + $ring_y + 1.3}]]
+    set source [list [expr {$cx - $diff - 0.1}] [expr {$cy - $ring_y - 1.3}] [expr {$cx + $diff + 0.1}] [expr {$cy - $ring_y - 0.5}]]
+    rect m2 {*}$drain
+    rect m2 {*}$source
+
+    # gate rows, joined outside the ring
+    set row [expr {$half + ($device eq "pfet_01v8" ? 0.32 : 0.275)}]
+    set last_finger [expr {$cx - $side * (($nf - 1) * $pitch / 2.0 + max(0.145, $l / 2.0))}]
+    set gate_x [expr {$cx + $side * ($ring_x + 0.5)}]
+    foreach y_row [list [expr {$cy + $row}] [expr {$cy - $row}]] {
+        rect m1 [expr {$gate_x + $side * 0.2}] [expr {$y_row - 0.115}] $last_finger [expr {$y_row + 0.115}]
+    }
+    rect m1 [expr {$gate_x - 0.2}] [expr {$cy - $row - 0.115}] [expr {$gate_x + 0.2}] [expr {$cy + $row + 0.115}]
+    via $gate_x $cy 1 $gate_top 0.32 [expr {max(0.6, $w - 1.0)}]
+
+    # ring tie
+    set tap_x [expr {$cx - $side * $ring_x}]
+    rect m1 [expr {$tap_x - 0.16}] [expr {$cy - $ring_y + 0.1}] [expr {$tap_x + 0.16}] [expr {$cy + $ring_y - 0.1}]
+    rect via1 [expr {$tap_x - 0.13}] [expr {$cy - $ring_y + 0.3}] [expr {$tap_x + 0.13}] [expr {$cy + $ring_y - 0.3}]
+    set tap [list [expr {$tap_x + $side * 0.13}] [expr {$cy - $ring_y + 0.2}] [expr {$tap_x - $side * 0.5}] [expr {$cy + $ring_y - 0.2}]]
+    rect m2 {*}$tap
+
+    set ::device($name) [dict create cx $cx cy $cy drain $drain source $source gate [list $gate_x $cy] tap $tap \
+        top [expr {$cy + $ring_y + 1.3}] bottom [expr {$cy - $ring_y - 1.3}] \
+        west [expr {$cx - $ring_x - 0.9}] east [expr {$cx + $ring_x + 0.9}]]
+}
+
+proc transistor_half_width {parameters {device nfet_01v8}} {
+    expr {[dict get $parameters nf] * [finger_pitch $parameters sky130_fd_pr__$device] / 2.0 + 0.57 + 0.9}
+}
+
+proc transistor_half_height {parameters} {
+    expr {[dict get $parameters w] / 2.0 + 0.785 + 1.3}
+}
 
 # TRANSISTOR WITH ITS RING
 # nfet_01v8 or pfet_01v8 with the generator's own ring (p tap, or n tap in its n-well). Even stripes
@@ -194,73 +249,12 @@ proc fet {name device parameters x y gate_side {gate_top 3}} {
     set pitch [finger_pitch $parameters sky130_fd_pr__$device]
     set side [expr {$gate_side eq "w" ? -1 : 1}]
     set tap_via [expr {$side < 0 ? "viagr" : "viagl"}]
-
     set outer [expr {$device eq "pfet_01v8" ? 0.045 : 0.0}]
     lassign [place $name sky130_fd_pr__$device [concat $parameters $tap_via 100] $x $y] cx cy
-
-# TRANSISTORS WITH RISERS
-# Every terminal of these devices ends in a riser toward a routing channel on one side of the device (dir 1
-# for a channel above, -1 for one below). Drains and gates face the channel, and sources run to a spine on
-# the far side and come round the ring on the source riser.
-
-# Gate contact row and guard ring, each measured from the edge of the diffusion.
-proc fet_offsets {device} {
-    if {[string match *pfet* $device]} {
-        return {0.32 0.83}
-    }
-    return {0.275 0.785}
-}
-
-# One source or drain stripe into metal 2, with a strip toward (1 up, -1 down) that ends at end.
-proc stripe_strip {xs cy half toward end} {
-    if {$half >= 0.4} {
-        rect m1 [expr {$xs - 0.145}] [expr {$cy - $toward * 0.1}] [expr {$xs + 0.145}] [expr {$cy + $toward * $half}]
-        rect via1 [expr {$xs - 0.13}] $cy [expr {$xs + 0.13}] [expr {$cy + $toward * ($half - 0.1)}]
-        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.05}] [expr {$xs + 0.13}] $end
-    } else {
-        rect m1 [expr {$xs - 0.145}] [expr {$cy - $half}] [expr {$xs + 0.145}] [expr {$cy + $half}]
-        rect via1 [expr {$xs - 0.13}] [expr {$cy - 0.13}] [expr {$xs + 0.13}] [expr {$cy + 0.13}]
-        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.16}] [expr {$xs + 0.13}] $end
-    }
-}
-
-# Ring tie in metal 1 and 2 on the side at tap_x, reaching 0.5 um outward (outward -1 west, 1 east).
-proc ring_tie {tap_x cy ring_y outward} {
-    rect m1 [expr {$tap_x - 0.16}] [expr {$cy - $ring_y + 0.1}] [expr {$tap_x + 0.16}] [expr {$cy + $ring_y - 0.1}]
-    rect via1 [expr {$tap_x - 0.13}] [expr {$cy - $ring_y + 0.3}] [expr {$tap_x + 0.13}] [expr {$cy + $ring_y - 0.3}]
-    rect m2 [expr {$tap_x - $outward * 0.13}] [expr {$cy - $ring_y + 0.2}] [expr {$tap_x + $outward * 0.5}] [expr {$cy + $ring_y - 0.2}]
-}
-
-# A single device of any finger count. Gate rows on both edges (short gates alternate their contacts) join
-# outside the ring on gate_side and rise from there. tie is source (ring on the source riser), body (ring
-# on a riser of its own) or none (an NMOS left to the substrate).
-proc ringed_fet {name device parameters x y gate_side {tie source} {dir 1}} {
-    set w [dict get $parameters w]
-    set l [dict get $parameters l]
-    set nf [dict get $parameters nf]
-    set pitch [finger_pitch $parameters $device]
-    lassign [fet_offsets $device] pad_offset ring_offset
-    set side [expr {$gate_side eq "w" ? -1 : 1}]
-    set extra {}
-    if {$tie ne "none"} {
-        lappend extra [expr {$side < 0 ? "viagr" : "viagl"}] 100
-    }
-    lassign [place $name $device [concat $parameters $extra] $x $y] cx cy
 
     set half [expr {$w / 2.0}]
     set diff [expr {$nf * $pitch / 2.0 + 0.145}]
     set ring_x [expr {$diff + 0.425}]
-<<<<<<< HEAD
-    set ring_y [expr {$half + 0.785}]
-
-    for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
-        set toward [expr {$i % 2 ? 1 : -1}]
-        set inner [expr {$cy - $toward * 0.1}]
-        rect m1 [expr {$xs - 0.145}] $inner [expr {$xs + 0.145}] [expr {$cy + $toward * $half}]
-        rect via1 [expr {$xs - 0.13}] $cy [expr {$xs + 0.13}] [expr {$cy + $toward * ($half - 0.1)}]
-        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.05}] [expr {$xs + 0.13}] [expr {$cy + $toward * ($ring_y + 0.6)}]
-
     set ring_y [expr {$half + 0.785 + $outer}]
 
     # A stripe under 0.8 um gets one centred cut, which its metal 1 must enclose.
@@ -282,36 +276,12 @@ proc ringed_fet {name device parameters x y gate_side {tie source} {dir 1}} {
     rect m2 {*}$source
 
     # gate rows, joined outside the ring
-    set row [expr {$half + ($device eq "pfet_01v8" ? 0.32 : 0.275)}]
-
     set row [expr {$half + 0.275 + $outer}]
-=======
-    set ring_y [expr {$half + $ring_offset}]
-    set near [expr {$cy + $dir * ($ring_y + 1.3)}]
-    set back [expr {$cy - $dir * ($ring_y + 1.3)}]
-
-    for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
-        set toward [expr {($i % 2 ? 1 : -1) * $dir}]
-        stripe_strip $xs $cy $half $toward [expr {$cy + $toward * ($ring_y + 0.6)}]
-    }
-    # the drain spine covers the drain stripes only, to keep the drain light
-    set first_drain [expr {$cx + (1 - $nf / 2.0) * $pitch}]
-    set last_drain [expr {$cx + (($nf % 2 ? $nf : $nf - 1) - $nf / 2.0) * $pitch}]
-    set drain_x [expr {($first_drain + $last_drain) / 2.0}]
-    rect m2 [expr {$first_drain - 0.4}] [expr {$cy + $dir * ($ring_y + 0.5)}] [expr {$last_drain + 0.4}] $near
-
-    # gate rows, joined outside the ring
-    set row [expr {$half + $pad_offset}]
->>>>>>> bias
     set last_finger [expr {$cx - $side * (($nf - 1) * $pitch / 2.0 + max(0.145, $l / 2.0))}]
     set gate_x [expr {$cx + $side * ($ring_x + 0.5)}]
     foreach y_row [list [expr {$cy + $row}] [expr {$cy - $row}]] {
         rect m1 [expr {$gate_x + $side * 0.2}] [expr {$y_row - 0.115}] $last_finger [expr {$y_row + 0.115}]
     }
-<<<<<<< HEAD
-    rect m1 [expr {$gate_x - 0.2}] [expr {$cy - $row - 0.115}] [expr {$gate_x + 0.2}] [expr {$cy + $row + 0.115}]
-
     rect m1 [expr {$gate_x - 0.22}] [expr {$cy - $row - 0.115}] [expr {$gate_x + 0.22}] [expr {$cy + $row + 0.115}]
     via $gate_x $cy 1 $gate_top 0.32 [expr {max(0.6, $w - 1.0)}]
 
@@ -326,13 +296,6 @@ proc ringed_fet {name device parameters x y gate_side {tie source} {dir 1}} {
         top [expr {$cy + $ring_y + 1.3}] bottom [expr {$cy - $ring_y - 1.3}] \
         west [expr {$cx - $ring_x - 0.9}] east [expr {$cx + $ring_x + 0.9}]]
 }
-
-proc transistor_half_width {parameters {device nfet_01v8}} {
-    expr {[dict get $parameters nf] * [finger_pitch $parameters sky130_fd_pr__$device] / 2.0 + 0.57 + 0.9}
-}
-
-proc transistor_half_height {parameters} {
-    expr {[dict get $parameters w] / 2.0 + 0.785 + 1.3}
 
 proc fet_half_width {parameters {device nfet_01v8}} {
     expr {[dict get $parameters nf] * [finger_pitch $parameters sky130_fd_pr__$device] / 2.0 + 0.57 + 0.9}
@@ -424,7 +387,82 @@ proc mirror_copy {} {
     copy e [grid [expr {-($x1 + $x2)}]]um
     sideways
     select clear
-=======
+}
+
+# TRANSISTORS WITH RISERS
+# Every terminal of these devices ends in a riser toward a routing channel on one side of the device (dir 1
+# for a channel above, -1 for one below). Drains and gates face the channel, and sources run to a spine on
+# the far side and come round the ring on the source riser.
+
+# Gate contact row and guard ring, each measured from the edge of the diffusion.
+proc fet_offsets {device} {
+    if {[string match *pfet* $device]} {
+        return {0.32 0.83}
+    }
+    return {0.275 0.785}
+}
+
+# One source or drain stripe into metal 2, with a strip toward (1 up, -1 down) that ends at end.
+proc stripe_strip {xs cy half toward end} {
+    if {$half >= 0.4} {
+        rect m1 [expr {$xs - 0.145}] [expr {$cy - $toward * 0.1}] [expr {$xs + 0.145}] [expr {$cy + $toward * $half}]
+        rect via1 [expr {$xs - 0.13}] $cy [expr {$xs + 0.13}] [expr {$cy + $toward * ($half - 0.1)}]
+        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.05}] [expr {$xs + 0.13}] $end
+    } else {
+        rect m1 [expr {$xs - 0.145}] [expr {$cy - $half}] [expr {$xs + 0.145}] [expr {$cy + $half}]
+        rect via1 [expr {$xs - 0.13}] [expr {$cy - 0.13}] [expr {$xs + 0.13}] [expr {$cy + 0.13}]
+        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.16}] [expr {$xs + 0.13}] $end
+    }
+}
+
+# Ring tie in metal 1 and 2 on the side at tap_x, reaching 0.5 um outward (outward -1 west, 1 east).
+proc ring_tie {tap_x cy ring_y outward} {
+    rect m1 [expr {$tap_x - 0.16}] [expr {$cy - $ring_y + 0.1}] [expr {$tap_x + 0.16}] [expr {$cy + $ring_y - 0.1}]
+    rect via1 [expr {$tap_x - 0.13}] [expr {$cy - $ring_y + 0.3}] [expr {$tap_x + 0.13}] [expr {$cy + $ring_y - 0.3}]
+    rect m2 [expr {$tap_x - $outward * 0.13}] [expr {$cy - $ring_y + 0.2}] [expr {$tap_x + $outward * 0.5}] [expr {$cy + $ring_y - 0.2}]
+}
+
+# A single device of any finger count. Gate rows on both edges (short gates alternate their contacts) join
+# outside the ring on gate_side and rise from there. tie is source (ring on the source riser), body (ring
+# on a riser of its own) or none (an NMOS left to the substrate).
+proc ringed_fet {name device parameters x y gate_side {tie source} {dir 1}} {
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    set nf [dict get $parameters nf]
+    set pitch [finger_pitch $parameters $device]
+    lassign [fet_offsets $device] pad_offset ring_offset
+    set side [expr {$gate_side eq "w" ? -1 : 1}]
+    set extra {}
+    if {$tie ne "none"} {
+        lappend extra [expr {$side < 0 ? "viagr" : "viagl"}] 100
+    }
+    lassign [place $name $device [concat $parameters $extra] $x $y] cx cy
+
+    set half [expr {$w / 2.0}]
+    set diff [expr {$nf * $pitch / 2.0 + 0.145}]
+    set ring_x [expr {$diff + 0.425}]
+    set ring_y [expr {$half + $ring_offset}]
+    set near [expr {$cy + $dir * ($ring_y + 1.3)}]
+    set back [expr {$cy - $dir * ($ring_y + 1.3)}]
+
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        set toward [expr {($i % 2 ? 1 : -1) * $dir}]
+        stripe_strip $xs $cy $half $toward [expr {$cy + $toward * ($ring_y + 0.6)}]
+    }
+    # the drain spine covers the drain stripes only, to keep the drain light
+    set first_drain [expr {$cx + (1 - $nf / 2.0) * $pitch}]
+    set last_drain [expr {$cx + (($nf % 2 ? $nf : $nf - 1) - $nf / 2.0) * $pitch}]
+    set drain_x [expr {($first_drain + $last_drain) / 2.0}]
+    rect m2 [expr {$first_drain - 0.4}] [expr {$cy + $dir * ($ring_y + 0.5)}] [expr {$last_drain + 0.4}] $near
+
+    # gate rows, joined outside the ring
+    set row [expr {$half + $pad_offset}]
+    set last_finger [expr {$cx - $side * (($nf - 1) * $pitch / 2.0 + max(0.145, $l / 2.0))}]
+    set gate_x [expr {$cx + $side * ($ring_x + 0.5)}]
+    foreach y_row [list [expr {$cy + $row}] [expr {$cy - $row}]] {
+        rect m1 [expr {$gate_x + $side * 0.2}] [expr {$y_row - 0.115}] $last_finger [expr {$y_row + 0.115}]
+    }
     rect m1 [expr {$gate_x - 0.22}] [expr {$cy - $row - 0.115}] [expr {$gate_x + 0.22}] [expr {$cy + $row + 0.115}]
     via $gate_x $cy 1 2 0.32 [expr {max(0.6, $w - 1.0)}]
     rect m2 [expr {$gate_x - 0.16}] $cy [expr {$gate_x + 0.16}] $near
@@ -599,7 +637,7 @@ proc draw_tracks {} {
     }
 }
 
-# Every drain, gate, source and body riser of a device drawn by fet or unit_row into its nets' tracks.
+# Every drain, gate, source and body riser of a device drawn by ringed_fet or unit_row into its nets' tracks.
 # nets maps drain, gate, source and body to net names for a fet.
 proc attach_fet {name nets} {
     set y [get $name near]
@@ -670,5 +708,4 @@ proc pin_via {x y} {
     rect m1 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
->>>>>>> bias
 }
