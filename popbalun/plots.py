@@ -22,7 +22,7 @@ CORNERS = {
     "ss_hot": ("ss_hot, 1.62 V, 85 C", 85.0, 1.62),
 }
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red"}
-RUN_NOTE = "signoff sim benches/plots.toml, extracted lna_core, other blocks schematic"
+RUN_NOTE = "signoff sim benches/plots.toml, every analog block extracted"
 
 
 def fail(message):
