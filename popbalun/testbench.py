@@ -25,10 +25,9 @@ MAXIMUM_IMBALANCE_DB = 0.8
 NODESET = ".nodeset v(xdut.vbias_cs)=0.55 v(xdut.ibias_cs)=0.9 v(xdut.xcs)=0.95"
 
 # OFFSET RUN
-# A second detector pair and comparator in the same netlist, with a bias block of their own, see two
-# antiphase tones of known amplitude through 40 ohm into 1 pF. Strobes come 200 ns apart from the kit's
-# clock gate, and the decision after the second one is read. The amplitude step of outp that flips the
-# decision is bisected, with the amplifier under test powered down.
+# A copy of the detector pair and comparator, with a bias block of its own, sees two antiphase tones of
+# known amplitude through 40 ohm into 1 pF. Strobes come 200 ns apart from the kit's clock gate, and the
+# decision after the second one is read. The amplitude step of outp that flips the decision is bisected.
 OFFSET_AMPLITUDE = 0.17  # V peak at each output, near the tone's swing at -20 dBm
 OFFSET_SPAN = 0.016  # V, bisection from -span to +span
 OFFSET_STEPS = 8  # 0.125 mV resolution
@@ -71,15 +70,25 @@ def code_lines(code, vdd):
 # AMPLIFIER TESTBENCH
 # The whole analog part at a static code, fed from 50 ohm through the 100 pF block and the 200 fF pad,
 # each output loaded by 1 pF.
-def amplifier_lines(env, title):
+def netlist_head(env, title):
+    """The corner's header, the cells and the top level, and the supply."""
     return [
         f"* {title}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'design' / 'popbalun.spice'}",
-        "",
-        "* AMPLIFIER AT A STATIC CODE",
         "vdd vdd 0 {vdd}",
+        "",
+    ]
+
+
+def amplifier_lines(env, title):
+    return netlist_head(env, title) + amplifier_body()
+
+
+def amplifier_body():
+    return [
+        "* AMPLIFIER AT A STATIC CODE",
         "ven en 0 {vdd}",
         "vclock clk_pad 0 0",
         "vstrobe strobe 0 0",
@@ -101,12 +110,19 @@ def amplifier_lines(env, title):
     ]
 
 
-# TRIM DECK
-# The noise run is a second session on exactly the same netlist, so it keeps the sample's mismatch draw,
-# and it runs only at the reached code and at code 32.
+# TRIM DECKS
+# Three sessions. The offset run holds the offset copy alone, because the amplifier's nodes, powered down,
+# slowed its transients fourfold. The copy comes before the amplifier in the netlist of the other two, so
+# a mismatch sample draws the same values for it in every session. The noise run is a session on exactly
+# the netlist of the 64-code run, so it keeps the sample's draw, and it runs only at the reached code and
+# at code 32.
 def trim_netlist(env, title):
+    return netlist_head(env, title) + offset_copy(env) + amplifier_body()
+
+
+def offset_copy(env):
     vdd = float(env["SIGNOFF_VDD"])
-    return amplifier_lines(env, title) + [
+    return [
         "* OFFSET RUN COPY",
         "xoffset_bias vdd offset_vbn offset_vbn offset_vbp 0 0 0 0 offset_ibias offset_ibias_cmp offset_gate_supply vdd 0 bias",
         f"voffset_p offset_source_p 0 dc 0 sin({0.45 * vdd} {OFFSET_AMPLITUDE} {TONE} 0 0 0)",
@@ -142,10 +158,14 @@ def trim_deck(env):
             "write band.raw v(outp) v(outn) v(rfin) v(port) v(source)",
             "destroy all",
         ]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def offset_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = netlist_head(env, "popbalun trim offset") + offset_copy(env) + [".control"]
     # A meas result lives in the transient's plot, so the step's plots go only after the if that reads it.
     lines += [
-        "alter ven dc = 0",
-        "delete all",
         "save offset_decision",
         f"set bisect_low = {-OFFSET_SPAN}",
         f"set bisect_high = {OFFSET_SPAN}",
@@ -187,7 +207,8 @@ def noise_deck(env, codes):
 def run_trim(env):
     """Runs the trim deck and its noise run in the bench's folder and returns trim's figures."""
     folder = Path(env["SIGNOFF_DIR"])
-    offset = offset_from_log(simulate(folder, "trim", trim_deck(env), ["tone.raw", "band.raw"]))
+    offset = offset_from_log(simulate(folder, "trim_offset", offset_deck(env)))
+    simulate(folder, "trim", trim_deck(env), ["tone.raw", "band.raw"])
     code = search(*tone_amplitudes(folder), offset).code
     simulate(folder, "trim_noise", noise_deck(env, [code, MID_CODE]), ["noise.raw"])
     return trim_figures(folder, kelvin(env), offset)
