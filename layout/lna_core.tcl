@@ -27,78 +27,13 @@ set gds_file build/layout/lna_core.gds
 
 source layout/common.tcl
 
-# TRANSISTOR
-# NMOS with its own guard ring. Even stripes are the source, odd ones the drain. Metal 2 strips
-# run from the drains up to a drain spine above the ring and from the sources down to a source
-# spine below it. Each strip covers only the half of its stripe nearest its spine, so that no
-# drain strip runs beside a source strip and adds to the drain-source capacitance. The gate rows
-# are strapped in metal 1 and leave through the ring on gate_side (w or e) to a via stack, and the
-# ring is tied in metal 2 on the other side.
-proc mos {name parameters x y gate_side {gate_top 3}} {
-    set w [dict get $parameters w]
-    set l [dict get $parameters l]
-    set nf [dict get $parameters nf]
-    set pitch [finger_pitch $parameters]
-    set side [expr {$gate_side eq "w" ? -1 : 1}]
-    set tap_via [expr {$side < 0 ? "viagr" : "viagl"}]
-    lassign [place $name sky130_fd_pr__nfet_01v8 [concat $parameters $tap_via 100] $x $y] cx cy
-
-    set half [expr {$w / 2.0}]
-    set diff [expr {$nf * $pitch / 2.0 + 0.145}]
-    set ring_x [expr {$diff + 0.425}]
-    set ring_y [expr {$half + 0.785}]
-
-    for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
-        set toward [expr {$i % 2 ? 1 : -1}]
-        set inner [expr {$cy - $toward * 0.1}]
-        rect m1 [expr {$xs - 0.145}] $inner [expr {$xs + 0.145}] [expr {$cy + $toward * $half}]
-        rect via1 [expr {$xs - 0.13}] $cy [expr {$xs + 0.13}] [expr {$cy + $toward * ($half - 0.1)}]
-        rect m2 [expr {$xs - 0.13}] [expr {$cy - $toward * 0.05}] [expr {$xs + 0.13}] [expr {$cy + $toward * ($ring_y + 0.6)}]
-    }
-    set drain [list [expr {$cx - $diff - 0.1}] [expr {$cy + $ring_y + 0.5}] [expr {$cx + $diff + 0.1}] [expr {$cy + $ring_y + 1.3}]]
-    set source [list [expr {$cx - $diff - 0.1}] [expr {$cy - $ring_y - 1.3}] [expr {$cx + $diff + 0.1}] [expr {$cy - $ring_y - 0.5}]]
-    rect m2 {*}$drain
-    rect m2 {*}$source
-
-    # gate rows, joined outside the ring
-    set row [expr {$half + 0.275}]
-    set last_finger [expr {$cx - $side * (($nf - 1) * $pitch / 2.0 + max(0.145, $l / 2.0))}]
-    set gate_x [expr {$cx + $side * ($ring_x + 0.5)}]
-    foreach y_row [list [expr {$cy + $row}] [expr {$cy - $row}]] {
-        rect m1 [expr {$gate_x + $side * 0.2}] [expr {$y_row - 0.115}] $last_finger [expr {$y_row + 0.115}]
-    }
-    rect m1 [expr {$gate_x - 0.2}] [expr {$cy - $row - 0.115}] [expr {$gate_x + 0.2}] [expr {$cy + $row + 0.115}]
-    via $gate_x $cy 1 $gate_top 0.32 [expr {max(0.6, $w - 1.0)}]
-
-    # ring tie
-    set tap_x [expr {$cx - $side * $ring_x}]
-    rect m1 [expr {$tap_x - 0.16}] [expr {$cy - $ring_y + 0.1}] [expr {$tap_x + 0.16}] [expr {$cy + $ring_y - 0.1}]
-    rect via1 [expr {$tap_x - 0.13}] [expr {$cy - $ring_y + 0.3}] [expr {$tap_x + 0.13}] [expr {$cy + $ring_y - 0.3}]
-    set tap [list [expr {$tap_x + $side * 0.13}] [expr {$cy - $ring_y + 0.2}] [expr {$tap_x - $side * 0.5}] [expr {$cy + $ring_y - 0.2}]]
-    rect m2 {*}$tap
-
-    set ::device($name) [dict create cx $cx cy $cy drain $drain source $source gate [list $gate_x $cy] tap $tap \
-        top [expr {$cy + $ring_y + 1.3}] bottom [expr {$cy - $ring_y - 1.3}] \
-        west [expr {$cx - $ring_x - 0.9}] east [expr {$cx + $ring_x + 0.9}]]
-}
-
-# Half extents of a transistor with its spines and gate stack, before it is placed.
-proc mos_half_width {parameters} {
-    expr {[dict get $parameters nf] * [finger_pitch $parameters] / 2.0 + 0.57 + 0.9}
-}
-
-proc mos_half_height {parameters} {
-    expr {[dict get $parameters w] / 2.0 + 0.785 + 1.3}
-}
-
 # START
 begin_cell lna_core
 
 # CG GROUP
-mos xm1 $m1 0 0 w
+transistor xm1 nfet_01v8 $m1 0 0 w
 set x_cg [get xm1 cx]
-mos xm3 $m3 $x_cg [expr {-[mos_half_height $m1] - [mos_half_height $m3] - 0.6}] w
+transistor xm3 nfet_01v8 $m3 $x_cg [expr {-[transistor_half_height $m1] - [transistor_half_height $m3] - 0.6}] w
 res xrdeg $rdeg $x_cg [expr {[get xm3 bottom] - 1.2 - [dict get $rdeg l] / 2.0 - 2.1}]
 
 # rfin between the CG source and the sink drain
@@ -120,7 +55,7 @@ foreach name {xm1 xm3} {
 }
 
 # CS GROUP
-mos xm2 $m2 [expr {max([get xm1 east], [get xm3 east], $vss_right) + 0.4 + [mos_half_width $m2]}] 0 e 4
+transistor xm2 nfet_01v8 $m2 [expr {max([get xm1 east], [get xm3 east], $vss_right) + 0.4 + [transistor_half_width $m2]}] 0 e 4
 rect m2 $vss_left [get xm2 source 1] [get xm2 tap 2] [get xm2 tap 3]
 rect m2 [get xm2 tap 2] [get xm2 source 1] [get xm2 tap 0] [get xm2 tap 3]
 rect m2 [get xm2 tap 2] [get xm2 source 1] [get xm2 source 0] [get xm2 source 3]
@@ -224,7 +159,7 @@ if {$cn_drawn} {
 # A diode-connected replica at x, level with the gate it biases, over its source resistor; returns the
 # height of its drain strap.
 proc replica {name device resistor resistor_params x gate_x gate_y} {
-    mos $name $device $x $gate_y e
+    transistor $name nfet_01v8 $device $x $gate_y e
     wire m3 0.8 [list $gate_x $gate_y [get $name gate 0] $gate_y]
     set top [middle $name drain y]
     via [get $name cx] $top 2 3 0.32 0.5
@@ -237,11 +172,11 @@ proc replica {name device resistor resistor_params x gate_x gate_y} {
 
 # gate-bias replica of M1 on the CG gate
 lassign [get xm1 gate] vg1_x vg1_y
-set vg1_top [replica xm1r $m1r xrr $rr [expr {$vg1_x - 2.5 - [mos_half_width $m1r]}] $vg1_x $vg1_y]
+set vg1_top [replica xm1r $m1r xrr $rr [expr {$vg1_x - 2.5 - [transistor_half_width $m1r]}] $vg1_x $vg1_y]
 
 # sink replica on the sink gate
 lassign [get xm3 gate] vg3_x vg3_y
-set vg3_top [replica xm3d $m3d xrdegd $rdegd [expr {min([get xm1r west], [get xrr west]) - 2.5 - [mos_half_width $m3d]}] $vg3_x $vg3_y]
+set vg3_top [replica xm3d $m3d xrdegd $rdegd [expr {min([get xm1r west], [get xrr west]) - 2.5 - [transistor_half_width $m3d]}] $vg3_x $vg3_y]
 
 # bypass capacitors: the CG gate's at the top, level with the loads, the sink gate's below it
 set column_right [expr {min([get xm3d west], [get xrdegd west]) - 3.0}]
