@@ -224,7 +224,8 @@ The design with lna_core drawn and extracted was reviewed by its sign-off run on
 start-up bench on a fresh clone, by reading the netlists, layout script, benches and documents, and by
 short runs on copies of the schematic. A second review read the plan's change to the core and its bias
 by hand. The findings continue from R21, and the results are from the sign-off run of the changed
-design at commit 074f12e on the extracted core unless a row says otherwise.
+design at commit 074f12e on the extracted core unless a row says otherwise. Where a row's figure moved
+once every drawn block was extracted, the row also gives it from the sign-off run at commit c7f6d44.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +247,8 @@ design at commit 074f12e on the extracted core unless a row says otherwise.
      - The noise breakdown prints rho and the CS gain that would cancel M1's noise. At ss_hot rho at
        1 GHz is 0.43 in the noise breakdown on the schematic with the layout estimate (0.43 to 0.44
        before): the balance is still far from cancellation. nf_1ghz: 4.99 dB at ss_hot, met (5.69 dB before), design notes,
-       Noise figure at ss_hot, attempts 4 to 6.
+       Noise figure at ss_hot, attempts 4 to 6. With every block extracted (c7f6d44): 5.03 dB at ss_hot,
+       unmet and pending, attempt 7.
    * - R22
      - M2 at L = 0.15 um lost its trim span at code 63 because its bias diode sat at Vds = Vgs while
        M2's drain fell with the code.
@@ -255,13 +257,14 @@ design at commit 074f12e on the extracted core unless a row says otherwise.
        holds at M2's drain, low-passed over 5 ns.
      - trim_span_high at every corner: +24.6% at worst (tt). The project row cs_bias_phase_margin
        (at least 45 degrees, loop broken between the amplifier and the replica's gate at codes 0, 32
-       and 63): 47.5 degrees at worst (ss_cold).
+       and 63): 47.5 degrees at worst (ss_cold). With every block extracted (c7f6d44): +22.8% (tt) and
+       56.0 degrees (ss_cold).
    * - R23
      - One trim run held 2.85 GB, so eight in parallel came close to the machine's 24 GB.
      - medium
      - Each plot is destroyed once written and only the nodes that are read are saved.
      - The project row trim_memory (at most 600 MB): 240 MB, with the same figures as before at
-       ss_hot.
+       ss_hot. With every block extracted (c7f6d44): 547 MB.
    * - R24
      - The outn buffer sink kept 0.091 V over Vdsat at code 63 with ss, 85 C, 1.62 V and low
        resistors.
@@ -280,7 +283,8 @@ design at commit 074f12e on the extracted core unless a row says otherwise.
      - The amplifier testbench, the trim deck and its readers, the model's block runs, the plot runs
        and one ngspice runner are in the popbalun package (testbench, block_runs, plots, ngspice).
        Every bench is a thin script on them and imports no other bench. The model bench takes its
-       64-code amplitudes from its own run of the trim deck.
+       64-code amplitudes from its own run of the trim deck. Trim's offset run is a session of its own
+       on the offset copy alone (design notes, Trim's offset run slowed by the extracted amplifier).
      - duplicates at commit 7458872 finds no runner pair (one pair is left, the two SystemVerilog
        testbenches' reset sequences). trim and model at tt on the refactored package print the figures
        of the sign-off run at 074f12e (code 57, 19.66 dB, 3.94 dB, model agreement 0.109 dB).
@@ -301,7 +305,8 @@ design at commit 074f12e on the extracted core unless a row says otherwise.
        is switched off with en as well.
      - The project row cs_bias_settling (M2's current within 0.5% over the 50 ns before the bit-5
        strobe): 0.31% at worst (ss_cold). The project row standby_current (at most 50 uA with en low):
-       5.6 uA at worst (ff_cold). bias_startup: 380 ns at worst (ss_cold).
+       5.6 uA at worst (ff_cold). bias_startup: 380 ns at worst (ss_cold). With every block extracted
+       (c7f6d44): cs_bias_settling 0.45% (ff_cold), bias_startup 444 ns (ss_cold).
    * - R29
      - A five-transistor amplifier cannot cover inputs from 0.5 V to vdd with its output near 0.5 to
        0.7 V.
@@ -315,10 +320,11 @@ design at commit 074f12e on the extracted core unless a row says otherwise.
      - low
      - Cn is kept at 7 by 7 um, for the balance code rather than for S11.
      - s11 on the extracted core: -8.77 dB at ss_hot; ss_hot_passives_low on the schematic with the
-       layout estimate, design notes.
+       layout estimate, design notes. With every block extracted (c7f6d44): -8.84 dB at ss_hot.
    * - R31
      - Rb tripled with four Cc units would have given Rb(Cc + Cin2) near 23 ns.
      - low
      - Rb is 1.3 kohm (near 10 ns). The drain low-pass is 5 ns rather than 15 ns, because at 15 ns the
        core's path lagged and the start-up at ss_cold ended 4 codes high with 0.37 dB of imbalance.
      - imbalance_300mhz from the start-up at every corner: 0.066 dB at worst (ss_hot); trim and start-up codes in the design notes.
+       With every block extracted (c7f6d44): 0.174 dB (ss_cold).

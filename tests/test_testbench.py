@@ -70,3 +70,25 @@ def test_environment_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasurementError, match="SIGNOFF_NETLIST"):
         trim.environment()
+
+
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": ".",
+       "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+
+
+def instances(deck):
+    return [line.split()[0] for line in deck.splitlines() if line[:1] in ("x", "v")]
+
+
+def test_offset_session_draws_like_the_trim_netlist():
+    # a mismatch sample draws in netlist order, so the offset session's devices must be the first ones
+    # of the 64-code and noise sessions' netlist, in the same order
+    offset = instances(trim.offset_deck(ENV))
+    for deck in (trim.trim_deck(ENV), trim.noise_deck(ENV, [40, 32])):
+        assert instances(deck)[:len(offset)] == offset
+    assert "xdut" not in offset and "xdut" in instances(trim.trim_deck(ENV))
+
+
+def test_offset_session_runs_the_bisection_only():
+    commands = [line.split()[0] for line in trim.offset_deck(ENV).splitlines() if line.strip()]
+    assert commands.count("tran") == 1 and "ac" not in commands and "noise" not in commands

@@ -15,38 +15,52 @@ Every block is a hand-written ngspice subcircuit in `design/` on the kit's nfet_
 
 ## Results
 
-All figures below come from `signoff run signoff/popbalun.toml` as `.ci/run` runs it on a clean clone, with lna_core extracted from its drawn layout (parasitic capacitance) and the other blocks simulated from their schematics, at the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low). The worst corner is named. The tables spec/table.md and spec/values.csv in build/signoff/popbalun/ hold every value of the latest run.
+All figures below come from `signoff run signoff/popbalun.toml` as `.ci/run` runs it on a clean clone, with every analog block but the clock buffer extracted from its drawn layout (parasitic capacitance) and the clock buffer and the kit's cells from their netlists, at the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.62 V, -40 C, high) and ff_cold (ff, 1.98 V, -40 C, low). The worst corner is named. The tables spec/table.md and spec/values.csv in build/signoff/popbalun/ hold every value of the latest run.
 
 | Figure | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Differential gain at 1 GHz, input node to the 1 pF loads | at least 14 dB | 18.6 dB | ss_hot | trim |
-| S11, 0.3 to 1.5 GHz | at most -8 dB | -8.77 dB | ss_hot | trim |
-| Noise figure at 1 GHz after calibration | at most 5 dB | 4.99 dB | ss_hot | trim |
-| Noise figure at 1 GHz after calibration, typical (stretch) | at most 3.5 dB | 3.94 dB (unmet, stretch) | tt | trim |
-| Noise figure at 1 GHz at code 32, before calibration | no limit | 3.31 to 5.29 dB | all | trim |
-| Imbalance at 300 MHz at code 32, before calibration | no limit | 0.77 to 1.74 dB | all | trim |
-| Imbalance at 300 MHz after calibration | at most 0.8 dB | 0.066 dB | ss_hot | startup |
-| Calibration time from enable | at most 2 us | 1.75 us | ss_hot | startup |
+| Differential gain at 1 GHz, input node to the 1 pF loads | at least 14 dB | 18.2 dB | ss_hot | trim |
+| S11, 0.3 to 1.5 GHz | at most -8 dB | -8.84 dB | ss_hot | trim |
+| Noise figure at 1 GHz after calibration | at most 5 dB | 5.03 dB (unmet, pending) | ss_hot | trim |
+| Noise figure at 1 GHz after calibration, typical (stretch) | at most 3.5 dB | 3.93 dB (unmet, stretch) | tt | trim |
+| Noise figure at 1 GHz at code 32, before calibration | no limit | 3.36 to 5.34 dB | all | trim |
+| Imbalance at 300 MHz at code 32, before calibration | no limit | 1.23 to 1.89 dB | all | trim |
+| Imbalance at 300 MHz after calibration | at most 0.8 dB | 0.174 dB | ss_cold | startup |
+| Calibration time from enable | at most 2 us | 1.75 us | ss_cold | startup |
 | Differential gain at 300 MHz after calibration | at least 14 dB | 20.7 dB | ss_cold | startup |
 | Supply power | at most 40 mW | 21.5 mW | tt | startup |
 | Mismatch yield, 30 samples | at least 28 of 30 | 30 of 30 | ss_hot | trim |
-| Detector and comparator offset sigma, 30 samples | at most 2.75 mV | 2.46 mV | ss_hot | trim |
-| CS amplitude from code 32 to code 0 | at most -20% | -70.1% | tt | trim |
-| CS amplitude from code 32 to code 63 | at least +20% | +24.6% | tt | trim |
-| Smallest CS amplitude step between codes (project row) | above zero | +0.12% | ss_hot | trim |
-| Peak memory of one trim run (project row) | at most 600 MB | 240 MB | all | trim |
-| Edwards-Sinsky mu, codes 0, 32, 63 | at least 1 | 1.15 | ss_hot | stability |
-| Bias start-up | at most 500 ns | 380 ns | ss_cold | bias_start |
+| Detector and comparator offset sigma, 30 samples | at most 2.75 mV | 1.57 mV | ss_hot | trim |
+| CS amplitude from code 32 to code 0 | at most -20% | -69.5% | tt | trim |
+| CS amplitude from code 32 to code 63 | at least +20% | +22.8% | tt | trim |
+| Smallest CS amplitude step between codes (project row) | above zero | +0.22% | ss_hot | trim |
+| Peak memory of one trim run (project row) | at most 600 MB | 547 MB | tt | trim |
+| Edwards-Sinsky mu, codes 0, 32, 63 | at least 1 | 1.13 | ss_hot | stability |
+| Bias start-up | at most 500 ns | 444 ns | ss_cold | bias_start |
 | Bias loop gain | at most -3 dB | -6.2 dB | ff_cold | bias_loop |
-| CS bias loop phase margin, codes 0, 32, 63 (project row) | at least 45 deg | 47.5 deg | ss_cold | cs_bias_loop |
-| M2's current drift before the bit-5 strobe (project row) | at most 0.5% | 0.31% | ss_cold | startup |
+| CS bias loop phase margin, codes 0, 32, 63 (project row) | at least 45 deg | 56.0 deg | ss_cold | cs_bias_loop |
+| M2's current drift before the bit-5 strobe (project row) | at most 0.5% | 0.45% | ff_cold | startup |
 | Supply current with en low (project row) | at most 50 uA | 5.6 uA | ff_cold | standby |
-| IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | -0.6 dBm | tt | iip3 |
-| Noise model against the transistors, noise figure at 1 GHz | within 0.5 dB | 0.11 dB | tt | model |
+| IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | -0.3 dBm | tt | iip3 |
+| Noise model against the transistors, noise figure at 1 GHz | within 0.5 dB | 0.13 dB | tt | model |
 
-The figures are from the sign-off run at commit 074f12e. The noise figure row is met at ss_hot with 0.015 dB to spare, so a small change to the core or the bias can move it either way. The trim bench reaches codes 57, 48, 50 and 38 at tt, ss_hot, ss_cold and ff_cold, and the start-up 54, 44, 44 and 40.
+The figures are from the sign-off run at commit c7f6d44. The noise figure at ss_hot is 0.03 dB over its limit with every block extracted, where it met it by 0.015 dB with only the core extracted: the output buffers' coupling plates load the core's drains, and the extracted detectors' offset ends the search one code lower (design notes, Noise figure at ss_hot, attempt 7). It stands in `signoff/pending`. The trim bench reaches codes 63, 48, 51 and 42 at tt, ss_hot, ss_cold and ff_cold, and the start-up 57, 44, 48 and 43. At tt trim's balance lies at the DAC's top code, 0.11 dB short of equal amplitudes (design notes, Drawn blocks).
 
-`signoff run signoff/lna_core.toml` judges the drawn core alone: DRC in KLayout and Magic and LVS pass, its area is 19648 um2, and its differential gain at 1 GHz into the buffers' input capacitance is at least 20 dB at its four corners. The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`, about 20 minutes on 8 cores). The noise model's records (noise figure against imbalance over the 64 codes, the search over 1000 mismatch draws and noise figure from 0.2 to 2 GHz) are in doc/model_records.rst (`make records-model`). Both record files were made on the design before the CS bias block and the redrawn core (commits 81d3307 and 2c5f351) and have not been rerun since. The attempts on the noise figure, with their runs at the four corners and at ss_hot_passives_low, are in doc/design_notes.rst. The datasheet is doc/datasheet.rst.
+Every drawn block has a configuration of its own in signoff/, of kind analog at the same four corners, which runs DRC in KLayout and Magic, LVS, and one row on that block alone from a bench of its own on its extraction (`make signoff` runs them all; figures from the CI run at commit c7f6d44):
+
+| Block | Area | Row | Limit | Worst result | Bench |
+|---|---|---|---|---|---|
+| lna_core | 19648 um2 | core gain at 1 GHz into the buffers' inputs | at least 20 dB | 21.3 dB, ss_hot | core_gain |
+| out_buffer | 4287 um2 | output pole into 1 pF | at least 4 GHz | 5.23 GHz, ss_hot | buffer_gain |
+| trim_dac | 3077 um2 | smallest step over the 63 codes, in mean steps | at least 0.5 | 0.976, ss_hot | dac_steps |
+| detectors | 17577 um2 | difference of the two averages with no mismatch | at most 0.5 mV | 0.002 mV, ff_cold | detector_offset |
+| comparator | 9590 um2 | input offset with no mismatch | at most 0.5 mV | 0.047 mV, ss_cold | comparator_offset |
+| bias | 5165 um2 | settling of the sink current from en | at most 500 ns | 337 ns, ss_cold | bias_settle |
+| cs_bias | 5868 um2 | spread of xcs minus the replica's drain, xcs from 0.6 to 1.5 V | at most 35 mV | 6.5 mV, ss_cold | cs_bias_track |
+
+The clock buffer stays a schematic of kit cells. The planted layout faults, a unit of R1's load strapped to R2 in lna_core and a unit of the DAC's MSB wired to its LSB, are refused by LVS in the blocks' own configurations.
+
+The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`, about 20 minutes on 8 cores). The noise model's records (noise figure against imbalance over the 64 codes, the search over 1000 mismatch draws and noise figure from 0.2 to 2 GHz) are in doc/model_records.rst (`make records-model`). Both record files were made on the design before the CS bias block and the redrawn core (commits 81d3307 and 2c5f351) and have not been rerun since. The attempts on the noise figure, with their runs at the four corners and at ss_hot_passives_low, are in doc/design_notes.rst. The datasheet is doc/datasheet.rst.
 
 The search has its own rows, at one corner, from `make logic`:
 
@@ -74,9 +88,9 @@ This builds the same environment and passes the tests of the measurement code:
 
     make test
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. With every drawn block extracted, `.ci/run` on a clean clone at commit c7f6d44 took 82 minutes on an 8-core machine: 56 minutes of sign-off benches, most of them trim's 30 mismatch samples and the start-up transients, 22 minutes of planted faults, and the blocks' own configurations.
 
-`make plots` runs the plot testbenches of benches/plots.toml on the extracted core, one testbench and corner at a time, and redraws the plots of the datasheet in doc/. It takes about 10 minutes.
+`make plots` runs the plot testbenches of benches/plots.toml with every drawn block extracted, one testbench and corner at a time, and redraws the plots of the datasheet in doc/. It takes about 50 minutes, most of it in the response run at tt, whose operating point at each of the 64 codes needs gmin or source stepping.
 
 ## Ports
 
@@ -99,6 +113,6 @@ This builds the same environment and passes the tests of the measurement code:
 | flow/ | the stock OpenROAD flow's configuration and SDC for the search, and the script that runs it |
 | benches/ | ngspice decks and Python bench scripts |
 | popbalun/ | Python measurement code (raw files, noise figure, tones, S-parameters, search emulation), the noise model, and the testbench library that the benches share (the amplifier testbench and trim deck, the model's block runs, the ngspice runner, the plot runs) |
-| signoff/ | the limits, the configurations of the whole IP and of the drawn core, and the pending list |
+| signoff/ | the limits, the cell list, the configurations of the whole IP and of each drawn block, and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | datasheet and its plots, design review, design notes, the corner records and the model's records |
