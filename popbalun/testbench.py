@@ -112,7 +112,7 @@ def amplifier_body():
 
 # TRIM DECKS
 # Three sessions. The offset run holds the offset copy alone, because the amplifier's nodes, powered down,
-# slowed its transients fourfold. The copy comes before the amplifier in the netlist of the other two, so
+# slowed its transients five- to sixfold. The copy comes before the amplifier in the netlist of the other two, so
 # a mismatch sample draws the same values for it in every session. The noise run is a session on exactly
 # the netlist of the 64-code run, so it keeps the sample's draw, and it runs only at the reached code and
 # at code 32.
@@ -205,7 +205,8 @@ def noise_deck(env, codes):
 
 # TRIM RUN
 def run_trim(env):
-    """Runs the trim deck and its noise run in the bench's folder and returns trim's figures."""
+    """Runs the offset run, the 64-code deck and the noise run in the bench's folder and returns trim's
+    figures."""
     folder = Path(env["SIGNOFF_DIR"])
     offset = offset_from_log(simulate(folder, "trim_offset", offset_deck(env)))
     simulate(folder, "trim", trim_deck(env), ["tone.raw", "band.raw"])
