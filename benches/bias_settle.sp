@@ -16,7 +16,7 @@ vrfin rfin 0 0.7
 xsink_m3 rfin ibias_sink m3_source 0 sky130_fd_pr__nfet_01v8 w=180 l=0.35 nf=18 ad=26.1 as=29.0 pd=5.22 ps=25.8
 xsink_m3deg m3_source 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.82
 * CS replica as a diode while settle is high, with the gate network behind Rb
-xcs_diode ibias_cs ibias_cs 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+xcs_diode ibias_cs ibias_cs 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 rcs_gate ibias_cs cs_gate 1.3k
 ccs_gate cs_gate 0 7p
 * buffer sink diodes with their bypass

@@ -30,9 +30,6 @@ xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe de
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* regulated state of the CS bias loop, which also holds with vbias high and both drains near ground
-.nodeset v(xdut.vbias_cs)=0.55 v(xdut.ibias_cs)=0.9 v(xdut.xcs)=0.95
-
 .control
 save outn outp rfin vdd xdut.xcg xdut.xcore.xcg.source3 xdut.xcs
 save xdut.ibias_cs xdut.vbias_cs xdut.xcsbias.tail xdut.xcsbias.fold_plus xdut.xcsbias.fold_minus xdut.xcsbias.mirror

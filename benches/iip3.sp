@@ -25,9 +25,6 @@ xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe de
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* regulated state of the CS bias loop, which also holds with vbias high and both drains near ground
-.nodeset v(xdut.vbias_cs)=0.55 v(xdut.ibias_cs)=0.9 v(xdut.xcs)=0.95
-
 .control
 save v(outp) v(outn)
 tran 10p 400n 0 10p

@@ -27,8 +27,6 @@ xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe de
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* regulated state of the CS bias loop, which also holds with vbias high and both drains near ground
-.nodeset v(xdut.vbias_cs)=0.55 v(xdut.ibias_cs)=0.9 v(xdut.xcs)=0.95
 coutp outp port2 10n
 coutn outn port3 10n
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 50

@@ -1,8 +1,8 @@
 .subckt cs_bias en settle ibias_cs xcs drive vbias vbp vdd vss
 
 * REPLICA
-* four of M2's 10 um fingers at its length, so M2 carries nine times the replica's current
-xreplica ibias_cs vbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+* four of M2's 10 um fingers at its length, so M2 carries ten times the replica's current
+xreplica ibias_cs vbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 
 * DRAIN LOW-PASS
 * 50 kohm with 0.1 pF, near 5 ns, takes the tone on xcs down by 9. At 15 ns the core's path through
@@ -53,6 +53,12 @@ xout drive mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 
 * During the search's wait the replica is a diode, so the DAC's current charges the gate network.
 * About 1 kohm at 1.62 V, in series with Rb while the 10 pF charge
 xwait ibias_cs settle vbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* LATCH RELEASE
+* 3 uA from vbias, near a third of xnbias. With vbias high, M2 and the replica in triode and both drains
+* near ground, the pair is off and the amplifier's output currents cancel, so without this sink the loop
+* would hold there. In regulation the amplifier supplies it at about 20 mV of input offset.
+xrelease vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * POWER-DOWN
 xinv en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1

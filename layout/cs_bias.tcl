@@ -4,10 +4,11 @@ set top_unit    {w 12 l 1}
 set bias_unit   {w 5 l 1}
 set mirror_unit {w 2.5 l 1}
 set input_unit  {w 2.5 l 0.5}
-set replica {w 10 l 0.15 nf 4}
+set replica {w 10 l 0.18 nf 4}
 set wait    {w 4 l 0.15 nf 1}
 set off     {w 2 l 0.15 nf 1}
 set offset  {w 2 l 2 nf 1}
+set release {w 3 l 1 nf 1}
 set pcas    {w 2 l 2 nf 1}
 set cas     {w 6 l 0.5 nf 2}
 set rfilter {w 0.35 l 25.5}
@@ -43,7 +44,7 @@ foreach {name unit pattern tie} [list xbias_row $bias_unit $bias_pattern 1 xinpu
     unit_row $name $nfet $unit $pattern [expr {$x + 1.0 + [row_half_width $nfet $parameters]}] [tier_y $nfet $parameters 1] $tie
     set x [get $name east]
 }
-foreach {name parameters tie} [list xreplica $replica source xwait $wait none xoff $off source xoffset $offset source] {
+foreach {name parameters tie} [list xreplica $replica source xwait $wait none xoff $off source xoffset $offset source xrelease $release source] {
     ringed_fet $name $nfet $parameters [expr {$x + 1.0 + [row_half_width $nfet $parameters 1.6]}] [tier_y $nfet $parameters 1] e $tie
     set x [get $name east]
 }
@@ -88,6 +89,7 @@ attach_fet xreplica {drain ibias_cs gate vbias source vss}
 attach_fet xwait {drain ibias_cs gate settle source vbias}
 attach_fet xoff {drain vbias gate en_b source vss}
 attach_fet xoffset {drain setpoint gate nbias source vss}
+attach_fet xrelease {drain vbias gate nbias source vss}
 foreach net {en en_b vdd vss} {x y} $inverter_points {
     attach $net $x $y
 }

@@ -4,7 +4,7 @@ set m1    {w 11 l 0.18 nf 20}
 set m3    {w 10 l 0.35 nf 18}
 set m1r   {w 10 l 0.18 nf 1}
 set m3d   {w 8.18 l 0.35 nf 1}
-set m2    {w 10 l 0.15 nf 36}
+set m2    {w 10 l 0.18 nf 40}
 
 # res_high_po of width 0.69, 1.41, 2.85 or 5.73
 set load  {w 2.85 l 7.7}
@@ -18,7 +18,7 @@ set rb    {w 1.41 l 4.56}
 set cbyp1 {w 29 l 29 nx 3 ny 2}
 set cbyp3 {w 29 l 29 nx 1 ny 1}
 set cc    {w 29 l 29 nx 2 ny 2}
-set cn    {w 7 l 7 nx 1 ny 1}
+set cn    {w 5 l 5 nx 1 ny 1}
 
 # Load units from left to right: A of R1 (xcg), B of R2 (xcs), D a dummy tied to vdd
 set load_pattern {D A B B A D}

@@ -22,7 +22,6 @@ BAND_POINTS = 25  # 50 MHz steps, so 1 GHz is a point
 SOURCE_RESISTANCE = 50.0
 MINIMUM_GAIN_DB = 14.0
 MAXIMUM_IMBALANCE_DB = 0.8
-NODESET = ".nodeset v(xdut.vbias_cs)=0.55 v(xdut.ibias_cs)=0.9 v(xdut.xcs)=0.95"
 
 # OFFSET RUN
 # A copy of the detector pair and comparator, with a bias block of its own, sees two antiphase tones of
@@ -101,11 +100,6 @@ def amplifier_body():
         "xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe decision settle vdd 0 popbalun_analog",
         "cloadp outp 0 1p",
         "cloadn outn 0 1p",
-        "",
-        "* The CS bias loop also holds with vbias high and both drains near ground, where its amplifier's",
-        "* inputs are off. The start-up reaches the regulated state through the replica's diode phase, and",
-        "* this guess takes a static operating point there too.",
-        NODESET,
         "",
     ]
 
