@@ -27,7 +27,7 @@ xsink ibias_sink reference vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=5
 xcs_fixed vbias_cs reference vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=2
 xcs_code vbias_cs reference vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=8
 * The IP holds its replica's drain at M2's drain. This diode of four of M2's fingers sits at
-* Vds = Vgs instead, so M2 carries a little more than ten times its current here.
+* Vds = Vgs instead, so M2 carries a little more than nine times its current here.
 xcs_diode vbias_cs vbias_cs 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 
 .control

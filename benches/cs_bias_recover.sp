@@ -1,7 +1,7 @@
 popbalun CS bias recovery from the latched state at codes 0, 32 and 63
-* The transient starts from vbias at 1 V with both drains at ground, near the latched state that a supply
-* dip left before the release sink was added, and M2's current must return within 2% of its regulated
-* value, taken from the operating point.
+* The transient starts from vbias at 1 V with both drains at ground, near the latched state that a
+* supply dip left before cs_bias had its latch release, and M2's current must return within 2% of its
+* regulated value, taken from the operating point.
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -25,6 +25,10 @@ xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe de
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* a guess near the regulated state of the CS bias loop, its only DC state since the latch release in
+* cs_bias; it shortens the operating point's search and chooses no state
+.nodeset v(xdut.vbias_cs)=0.7 v(xdut.ibias_cs)=0.9 v(xdut.xcs)=1.0
+
 .control
 save v(outp) v(outn)
 tran 10p 400n 0 10p

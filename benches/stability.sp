@@ -27,6 +27,10 @@ xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe de
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* a guess near the regulated state of the CS bias loop, its only DC state since the latch release in
+* cs_bias; it shortens the operating point's search and chooses no state
+.nodeset v(xdut.vbias_cs)=0.7 v(xdut.ibias_cs)=0.9 v(xdut.xcs)=1.0
+
 coutp outp port2 10n
 coutn outn port3 10n
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 50

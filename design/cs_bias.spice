@@ -1,8 +1,13 @@
 .subckt cs_bias en settle ibias_cs xcs drive vbias vbp vdd vss
 
 * REPLICA
-* four of M2's 10 um fingers at its length, so M2 carries ten times the replica's current
+* four of M2's 10 um fingers at its length, so M2 carries nine times the replica's current
 xreplica ibias_cs vbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+
+* LOOP CAPACITOR
+* near 150 fF on the replica's drain, the loop's dominant pole, keeps the phase margin above 45 degrees at
+* code 63, where the replica's gm and the unity-gain frequency are highest
+xcloop ibias_cs vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * DRAIN LOW-PASS
 * 50 kohm with 0.1 pF, near 5 ns, takes the tone on xcs down by 9. At 15 ns the core's path through
@@ -55,10 +60,16 @@ xout drive mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 
 xwait ibias_cs settle vbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LATCH RELEASE
-* 3 uA from vbias, near a third of xnbias. With vbias high, M2 and the replica in triode and both drains
-* near ground, the pair is off and the amplifier's output currents cancel, so without this sink the loop
-* would hold there. In regulation the amplifier supplies it at about 20 mV of input offset.
-xrelease vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* With vbias high, M2 and the replica in triode and both drains near ground, the pair is off and the
+* amplifier's output currents cancel, so the loop would hold there. Once the replica's drain falls far
+* below its lowest regulated level, xsense lets release_gate rise and 3 uA pulls vbias down until the
+* replica leaves triode. In regulation the switch is off and the amplifier sees no load.
+* near 50 nA, so xsense holds release_gate low from a gate drive well under its threshold
+xdetload release_gate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense release_gate ibias_cs vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xswitch vbias release_gate release_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 3 uA, near a third of xnbias
+xrelease release_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * POWER-DOWN
 xinv en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1

@@ -9,10 +9,14 @@ set wait    {w 4 l 0.15 nf 1}
 set off     {w 2 l 0.15 nf 1}
 set offset  {w 2 l 2 nf 1}
 set release {w 3 l 1 nf 1}
+set sense   {w 10 l 0.15 nf 1}
+set switch  {w 1 l 0.15 nf 1}
+set detload {w 1 l 8 nf 1}
 set pcas    {w 2 l 2 nf 1}
 set cas     {w 6 l 0.5 nf 2}
 set rfilter {w 0.35 l 25.5}
 set cfilter {w 6.8 l 6.8 nx 1 ny 1}
+set cloop   {w 8.7 l 8.7 nx 1 ny 1}
 
 set top_pattern    {{- -} {fold_plus vbp} {nbias vbp} {fold_minus vbp} {- -}}
 set bias_pattern   {{- -} {nbias nbias} {vcasp nbias} {tail nbias} {- -}}
@@ -29,13 +33,16 @@ set pfet sky130_fd_pr__pfet_01v8
 # START
 begin_cell cs_bias
 
-channel 0 {vss tail nbias mirror fold_plus fold_minus vcasp drive vbias ibias_cs setpoint xcs settle en en_b vbp vdd}
+channel 0 {vss tail nbias mirror fold_plus fold_minus vcasp drive vbias ibias_cs setpoint xcs settle en en_b vbp vdd release_gate release_tail}
 
 # NMOS TIER
 # drain low-pass at the west end
 res xrfilter $rfilter 0 [expr {-1.0 - [dict get $rfilter l] / 2.0 - 2.95}] 2
 mim xcfilter $cfilter [expr {[get xrfilter east] + 3.5 + [mim_half_width $cfilter]}] \
     [expr {-3.5 - [mim_half_height $cfilter]}]
+# loop capacitor on the replica's drain, west of the low-pass
+mim xcloop $cloop [expr {[get xrfilter west] - 3.5 - [mim_half_width $cloop]}] \
+    [expr {-3.5 - [mim_half_height $cloop]}]
 set x [expr {[get xcfilter east] + 1.0}]
 
 foreach {name unit pattern tie} [list xbias_row $bias_unit $bias_pattern 1 xinput_row $input_unit $input_pattern 0 \
@@ -44,7 +51,7 @@ foreach {name unit pattern tie} [list xbias_row $bias_unit $bias_pattern 1 xinpu
     unit_row $name $nfet $unit $pattern [expr {$x + 1.0 + [row_half_width $nfet $parameters]}] [tier_y $nfet $parameters 1] $tie
     set x [get $name east]
 }
-foreach {name parameters tie} [list xreplica $replica source xwait $wait none xoff $off source xoffset $offset source xrelease $release source] {
+foreach {name parameters tie} [list xreplica $replica source xwait $wait none xoff $off source xoffset $offset source xsense $sense source xswitch $switch none xrelease $release source] {
     ringed_fet $name $nfet $parameters [expr {$x + 1.0 + [row_half_width $nfet $parameters 1.6]}] [tier_y $nfet $parameters 1] e $tie
     set x [get $name east]
 }
@@ -60,6 +67,7 @@ ringed_fet xcasplus $pfet $cas [expr {[get xcfilter east] + 1.0 + [row_half_widt
 unit_row xtop_row $pfet $top_unit $top_pattern [expr {[get xcasplus east] + 1.5 + $half}] [tier_y $pfet $parameters -1] 1 -1
 ringed_fet xcasminus $pfet $cas [expr {[get xtop_row east] + 1.5 + [row_half_width $pfet $cas 1.6]}] [tier_y $pfet $cas -1] e body -1
 ringed_fet xpcas $pfet $pcas [expr {[get xcasminus east] + 1.5 + [row_half_width $pfet $pcas 1.6]}] [tier_y $pfet $pcas -1] e source -1
+ringed_fet xdetload $pfet $detload [expr {[get xpcas east] + 1.5 + [row_half_width $pfet $detload 1.6]}] [tier_y $pfet $detload -1] e source -1
 
 # CHANNEL
 # filter stripes: xcs into the first, the second out to setpoint, joined at their lower ends
@@ -82,6 +90,17 @@ rect m3 [expr {$tab_x - 0.4}] [expr {$tab_y - 0.4}] [lindex $plate 0] [expr {$ta
 via $tab_x $tab_y 2 3
 attach vss $tab_x $tab_y
 
+# loop capacitor: top plate from the bar's east end, bottom plate from a tab on its west side
+set bar_x [expr {[lindex [get xcloop bar] 2] - 0.6}]
+via $bar_x [middle xcloop bar y] 2 4 0.32 0.5
+attach ibias_cs $bar_x [middle xcloop bar y]
+set plate [get xcloop plate]
+set tab_x [expr {[lindex $plate 0] - 1.2}]
+set tab_y [expr {[lindex $plate 3] - 1.0}]
+rect m3 [expr {$tab_x - 0.4}] [expr {$tab_y - 0.4}] [lindex $plate 0] [expr {$tab_y + 0.4}]
+via $tab_x $tab_y 2 3
+attach vss $tab_x $tab_y
+
 attach_row xbias_row vss
 attach_row xinput_row tail
 attach_row xmirror_row vss
@@ -89,7 +108,9 @@ attach_fet xreplica {drain ibias_cs gate vbias source vss}
 attach_fet xwait {drain ibias_cs gate settle source vbias}
 attach_fet xoff {drain vbias gate en_b source vss}
 attach_fet xoffset {drain setpoint gate nbias source vss}
-attach_fet xrelease {drain vbias gate nbias source vss}
+attach_fet xsense {drain release_gate gate ibias_cs source vss}
+attach_fet xswitch {drain vbias gate release_gate source release_tail}
+attach_fet xrelease {drain release_tail gate nbias source vss}
 foreach net {en en_b vdd vss} {x y} $inverter_points {
     attach $net $x $y
 }
@@ -98,6 +119,7 @@ attach_row xtop_row vdd
 attach_fet xcasplus {drain mirror gate vcasp source fold_plus body vdd}
 attach_fet xcasminus {drain drive gate vcasp source fold_minus body vdd}
 attach_fet xpcas {drain vcasp gate vcasp source vdd}
+attach_fet xdetload {drain release_gate gate vbp source vdd}
 draw_tracks
 
 # PORTS

@@ -4,7 +4,7 @@ set m1    {w 11 l 0.18 nf 20}
 set m3    {w 10 l 0.35 nf 18}
 set m1r   {w 10 l 0.18 nf 1}
 set m3d   {w 8.18 l 0.35 nf 1}
-set m2    {w 10 l 0.18 nf 40}
+set m2    {w 10 l 0.18 nf 36}
 
 # res_high_po of width 0.69, 1.41, 2.85 or 5.73
 set load  {w 2.85 l 7.7}

@@ -22,6 +22,7 @@ BAND_POINTS = 25  # 50 MHz steps, so 1 GHz is a point
 SOURCE_RESISTANCE = 50.0
 MINIMUM_GAIN_DB = 14.0
 MAXIMUM_IMBALANCE_DB = 0.8
+NODESET = ".nodeset v(xdut.vbias_cs)=0.7 v(xdut.ibias_cs)=0.9 v(xdut.xcs)=1.0"
 
 # OFFSET RUN
 # A copy of the detector pair and comparator, with a bias block of its own, sees two antiphase tones of
@@ -100,6 +101,10 @@ def amplifier_body():
         "xdut rfin outp outn clk_pad clk en code0 code1 code2 code3 code4 code5 strobe decision settle vdd 0 popbalun_analog",
         "cloadp outp 0 1p",
         "cloadn outn 0 1p",
+        "",
+        "* A guess near the regulated state of the CS bias loop, its only DC state since the latch release",
+        "* in cs_bias; it shortens the operating point's search and chooses no state.",
+        NODESET,
         "",
     ]
 
