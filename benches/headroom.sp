@@ -59,9 +59,10 @@ foreach code 0 63
   set vdsat_replica = "$&vdsat"
   let vdsat = @m.xdut.xcsbias.xtail.msky130_fd_pr__nfet_01v8[vdsat]
   set vdsat_tail = "$&vdsat"
-  let vdsat = @m.xdut.xcsbias.xinplus.msky130_fd_pr__nfet_01v8[vdsat]
+  * the input pair's first unit on each side, the same as the second
+  let vdsat = @m.xdut.xcsbias.xinplus1.msky130_fd_pr__nfet_01v8[vdsat]
   set vdsat_input_plus = "$&vdsat"
-  let vdsat = @m.xdut.xcsbias.xinminus.msky130_fd_pr__nfet_01v8[vdsat]
+  let vdsat = @m.xdut.xcsbias.xinminus1.msky130_fd_pr__nfet_01v8[vdsat]
   set vdsat_input_minus = "$&vdsat"
   let vdsat = abs(@m.xdut.xcsbias.xtopplus.msky130_fd_pr__pfet_01v8[vdsat])
   set vdsat_top_plus = "$&vdsat"

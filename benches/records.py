@@ -112,7 +112,11 @@ def write_document(results):
     for label, bench, corners, samples, shown in RUNS:
         result = results[label]
         title = TITLES[label]
-        lines += [title, "-" * len(title), "", f"``{result['command']}``", ""]
+        lines += [title, "-" * len(title), ""]
+        if result["command"] is None:
+            lines += ["Not run in this record (``--skip``).", ""]
+            continue
+        lines += [f"``{result['command']}``", ""]
         names = shown or sorted({name for figures in result["figures"].values() for name in figures})
         body = [[corner] + [result["figures"].get(corner, {}).get(name, "-") for name in names] for corner in corners]
         if samples:
@@ -136,16 +140,50 @@ def from_log(label, bench, corners, samples, cores):
     return parse(bench, corners, samples, path.read_text(), command_of(label, bench, corners, samples, cores), None)
 
 
+def skipped(label):
+    return {"command": None, "exit_code": None, "figures": {}, "rows": [],
+            "problems": [f"{label}: not run in this record (--skip)"]}
+
+
+def label_list(text):
+    labels = [label for label in text.split(",") if label]
+    known = {run[0] for run in RUNS}
+    for label in labels:
+        if label.split(":")[0] not in known:
+            sys.exit(f"records: unknown section '{label}' (sections: {', '.join(sorted(known))})")
+    return labels
+
+
 def main():
     # --from-logs rewrites the document from the logs of the last run, without simulating.
+    # --reuse LABEL:CORES,... reads those sections from their logs, run before with CORES cores.
+    # --skip LABEL,... leaves those sections out; the document says so under Problems.
     arguments = sys.argv[1:]
-    reuse = "--from-logs" in arguments
+    reuse_all = "--from-logs" in arguments
     arguments = [argument for argument in arguments if argument != "--from-logs"]
+    reuse, skip = {}, set()
+    for option in ("--reuse", "--skip"):
+        while option in arguments:
+            index = arguments.index(option)
+            if index + 1 >= len(arguments):
+                sys.exit(f"records: {option} needs a list of sections")
+            for label in label_list(arguments[index + 1]):
+                if option == "--skip":
+                    skip.add(label)
+                else:
+                    name, _, count = label.partition(":")
+                    reuse[name] = int(count) if count else None
+            del arguments[index:index + 2]
     cores = int(arguments[0]) if arguments else 8
     OUTPUT.mkdir(parents=True, exist_ok=True)
     results = {}
     for label, bench, corners, samples, _ in RUNS:
-        results[label] = (from_log if reuse else run)(label, bench, corners, samples, cores)
+        if label in skip:
+            results[label] = skipped(label)
+        elif reuse_all or label in reuse:
+            results[label] = from_log(label, bench, corners, samples, reuse.get(label) or cores)
+        else:
+            results[label] = run(label, bench, corners, samples, cores)
         print(f"records: {label} done, {len(results[label]['problems'])} problems", flush=True)
     (OUTPUT / "records.json").write_text(json.dumps(results, indent=1))
     write_document(results)

@@ -32,22 +32,23 @@ two detectors mirrored), the comparator with its preamplifier, the bias and the 
    :width: 100%
 
    Layout of lna_core, 19 648 um2, from layout/plot_layout.py on the GDS that layout/lna_core.tcl
-   draws. The run ``signoff run signoff/lna_core.toml`` at commit c7f6d44 passes DRC and LVS on it.
+   draws. The run ``signoff run signoff/lna_core.toml`` at commit d804b1a passes DRC and LVS on it.
 
 Each drawn block passes DRC (KLayout and Magic) and LVS in its own configuration, with one row on the
-block alone from its extraction (``signoff run signoff/BLOCK.toml`` at commit c7f6d44; the plots of
-every layout are doc/BLOCK_layout.png):
+block alone from its extraction (``signoff run signoff/BLOCK.toml`` at commit d804b1a for lna_core and
+cs_bias and at commit c7f6d44 for the other blocks, unchanged since; the plots of every layout are
+doc/BLOCK_layout.png):
 
 ==========  =========  ==================================================  =============  =================
 Block       Area um2   Row                                                 Limit          Worst
 ==========  =========  ==================================================  =============  =================
-lna_core    19 648     core gain at 1 GHz into the buffers' inputs         >= 20 dB       21.3 dB (ss_hot)
+lna_core    19 648     core gain at 1 GHz into the buffers' inputs         >= 20 dB       21.6 dB (ss_hot)
 out_buffer  4 287      output pole into 1 pF                               >= 4 GHz       5.23 GHz (ss_hot)
 trim_dac    3 077      smallest step over the 63 codes, in mean steps      >= 0.5         0.976 (ss_hot)
 detectors   17 577     difference of the two averages, no mismatch         <= 0.5 mV      0.002 mV (ff_cold)
 comparator  9 590      input offset, no mismatch                           <= 0.5 mV      0.047 mV (ss_cold)
 bias        5 165      settling of the sink current from en                <= 500 ns      337 ns (ss_cold)
-cs_bias     5 868      spread of xcs minus the replica's drain             <= 35 mV       6.5 mV (ss_cold)
+cs_bias     8 268      spread of xcs minus the replica's drain             <= 35 mV       15.3 mV (ss_cold)
 ==========  =========  ==================================================  =============  =================
 
 Ports
@@ -131,7 +132,10 @@ Electrical characteristics
 The figures come from two kinds of run, named in each table's Run column:
 
 - sign-off, extracted: the sign-off run ``signoff run signoff/popbalun.toml`` on a clean clone at commit
-  c7f6d44;
+  d804b1a, except trim at tt, ss_cold and ff_cold, which timed out in that run while other runs loaded
+  the machine, and the model testbench, which was still running when the run was stopped before its
+  planted faults; those come from ``signoff sim signoff/popbalun.toml trim --corner tt,ss_cold,ff_cold``
+  and ``signoff sim signoff/popbalun.toml model --corner tt`` on the same clone;
 - plots, extracted: the runs of ``benches/plots.toml`` behind ``make plots`` (section Plots).
 
 In both, every analog block but the clock buffer is extracted from its layout with parasitic
@@ -149,43 +153,42 @@ detector-and-comparator offset run and the search, then .ac and .noise at the re
 ==================================================  ===============  =====  ===============  =========  ==============  ===================
 Parameter                                           Min              Typ    Max              Limit      Status          Run
 ==================================================  ===============  =====  ===============  =========  ==============  ===================
-reached code                                        42 (ff_cold)     63     63 (tt)          8 to 56    7 codes above   sign-off, extracted
-differential gain at 1 GHz, rfin to the loads (dB)  18.20 (ss_hot)   19.42  20.05 (ff_cold)  >= 14 dB   met             sign-off, extracted
-S11, worst from 0.3 to 1.5 GHz (dB)                 -10.16 (ff_cold) -9.50  -8.84 (ss_hot)   <= -8 dB   met             sign-off, extracted
-noise figure at 1 GHz after trim (dB)               3.21 (ff_cold)   3.93   5.03 (ss_hot)    <= 5 dB    unmet, pending  sign-off, extracted
-noise figure at 1 GHz after trim, tt only (dB)                       3.93                    <= 3.5 dB  unmet, stretch  sign-off, extracted
-noise figure at 1 GHz before trim, code 32 (dB)     3.36 (ff_cold)   4.35   5.34 (ss_hot)    none                       sign-off, extracted
-imbalance at 300 MHz after trim, .ac (dB)           0.019 (ss_cold)  0.111  0.111 (tt)       none                       sign-off, extracted
-imbalance at 300 MHz before trim, code 32 (dB)      1.23 (ff_cold)   1.89   1.89 (tt)        none                       sign-off, extracted
-CS amplitude change, code 32 to 0 (%)               -73.2 (ff_cold)  -69.5  -69.5 (tt)       <= -20 %   met             sign-off, extracted
-CS amplitude change, code 32 to 63 (%)              22.8 (tt)        22.8   32.8 (ff_cold)   >= 20 %    met             sign-off, extracted
-smallest rise of the CS amplitude per code (%)      0.22 (ss_hot)    0.25   0.57 (ss_cold)   >= 0.01 %  met             sign-off, extracted
+reached code                                        42 (ff_cold)     46     47 (ss_hot)      8 to 56    met             sign-off, extracted
+differential gain at 1 GHz, rfin to the loads (dB)  18.58 (ss_hot)   19.53  20.26 (ff_cold)  >= 14 dB   met             sign-off, extracted
+S11, worst from 0.3 to 1.5 GHz (dB)                 -9.60 (ff_cold)  -9.51  -8.84 (ss_hot)   <= -8 dB   met             sign-off, extracted
+noise figure at 1 GHz after trim (dB)               3.58 (ff_cold)   4.57   5.43 (ss_hot)    <= 5 dB    unmet, pending  sign-off, extracted
+noise figure at 1 GHz after trim, tt only (dB)                       4.57                    <= 3.5 dB  unmet, stretch  sign-off, extracted
+noise figure at 1 GHz before trim, code 32 (dB)     3.69 (ff_cold)   4.76   5.69 (ss_hot)    none                       sign-off, extracted
+imbalance at 300 MHz after trim, .ac (dB)           0.020 (tt)       0.020  0.110 (ss_cold)  none                       sign-off, extracted
+imbalance at 300 MHz before trim, code 32 (dB)      1.16 (ff_cold)   1.75   1.86 (ss_hot)    none                       sign-off, extracted
+CS amplitude change, code 32 to 0 (%)               -74.7 (ss_hot)   -74.5  -73.4 (ff_cold)  <= -20 %   met             sign-off, extracted
+CS amplitude change, code 32 to 63 (%)              34.7 (ff_cold)   41.8   41.8 (tt)        >= 20 %    met             sign-off, extracted
+smallest rise of the CS amplitude per code (%)      0.58 (ff_cold)   0.72   0.73 (ss_cold)   >= 0.01 %  met             sign-off, extracted
 ==================================================  ===============  =====  ===============  =========  ==============  ===================
 
 The 8 to 56 range of the reached code is a design target that leaves trim range at both ends. It is
-not a locked row. At tt the search ends at code 63, the DAC's top, with 0.11 dB left between the
-amplitudes (design notes, Balance at the DAC's top code at tt); with only the core extracted it ended at
-57. The noise figure at ss_hot is 0.03 dB over its limit (section Open items).
+not a locked row. Over the 30 mismatch samples at ss_hot the search reaches codes 44 to 54. The noise
+figure at ss_hot is 0.43 dB over its limit (section Open items).
 
 Note that the search sets balance, not the lowest noise figure. Cancelling the CG noise at 1 GHz needs
 more CS gain than balancing the amplitudes at 300 MHz does, and at every corner the balance code lies
-above 32, so the search lowers the noise figure by 0.15 to 0.42 dB against code 32.
+above 32, so the search lowers the noise figure by 0.11 to 0.25 dB against code 32.
 
 Across the band at the reached code (response testbench, tt and ss_hot only, on a 10 MHz grid):
 
 ==============================================  =====  ======  ================================  ================
 Parameter                                       tt     ss_hot  Row of the specification          Run
 ==============================================  =====  ======  ================================  ================
-differential gain at 0.2 GHz (dB)               21.90  21.63                                     plots, extracted
-differential gain at 2 GHz (dB)                 15.36  13.17                                     plots, extracted
--3 dB frequency from the gain at 0.1 GHz (GHz)  1.12   0.86                                      plots, extracted
-S11, worst from 0.2 to 2 GHz (dB)               -8.04  -7.40   none, its band is 0.3 to 1.5 GHz  plots, extracted
-noise figure, least from 0.2 to 2 GHz (dB)      3.86   4.85    none, its point is 1 GHz          plots, extracted
-noise figure, greatest from 0.2 to 2 GHz (dB)   4.68   6.13    none, its point is 1 GHz          plots, extracted
+differential gain at 0.2 GHz (dB)               21.85  21.61                                     plots, extracted
+differential gain at 2 GHz (dB)                 15.36  13.71                                     plots, extracted
+-3 dB frequency from the gain at 0.1 GHz (GHz)  1.07   0.91                                      plots, extracted
+S11, worst from 0.2 to 2 GHz (dB)               -8.10  -7.47   none, its band is 0.3 to 1.5 GHz  plots, extracted
+noise figure, least from 0.2 to 2 GHz (dB)      4.51   5.28    none, its point is 1 GHz          plots, extracted
+noise figure, greatest from 0.2 to 2 GHz (dB)   5.29   6.48    none, its point is 1 GHz          plots, extracted
 ==============================================  =====  ======  ================================  ================
 
 The specification holds gain and noise figure at 1 GHz and S11 from 0.3 to 1.5 GHz only. Toward 2 GHz
-the gain falls below 14 dB at ss_hot, and S11 rises above -8 dB at ss_hot (-8.04 dB at worst at tt).
+the gain falls below 14 dB at ss_hot, and S11 rises above -8 dB at ss_hot (-8.10 dB at worst at tt).
 
 Whole circuit, start-up transient (supply and en edges, the 10 MHz clock and the tone, the search through
 d_cosim; amplitudes are the 300 MHz fundamentals after done):
@@ -193,20 +196,25 @@ d_cosim; amplitudes are the 300 MHz fundamentals after done):
 ===================================================  ================  ======  ===============  ==============  ======  ===================
 Parameter                                            Min               Typ     Max              Limit           Status  Run
 ===================================================  ================  ======  ===============  ==============  ======  ===================
-reached code                                         43 (ff_cold)      57      57 (tt)                                  sign-off, extracted
-imbalance at 300 MHz after calibration (dB)          0.028 (tt)        0.028   0.174 (ss_cold)  <= 0.8 dB       met     sign-off, extracted
-calibration time from en (us)                        1.7504 (ff_cold)  1.7505  1.7508 (ss_cold)  <= 2 us        met     sign-off, extracted
-differential gain at 300 MHz after calibration (dB)  20.66 (ss_cold)   21.23   21.30 (ff_cold)  >= 14 dB        met     sign-off, extracted
-supply power after calibration (mW)                  14.0 (ss_cold)    21.5    24.2 (ff_cold)   <= 40 mW at tt  met     sign-off, extracted
-change of M2's current in the 50 ns before the       0.19 (tt)         0.19    0.45 (ff_cold)   <= 0.5 %        met     sign-off, extracted
+reached code                                         42 (ff_cold)      45      45 (tt, ss_hot)                          sign-off, extracted
+imbalance at 300 MHz after calibration (dB)          0.023 (tt)        0.023   0.074 (ss_hot)   <= 0.8 dB       met     sign-off, extracted
+calibration time from en (us)                        1.7505 (ff_cold)  1.7506  1.7507 (ss_hot)  <= 2 us         met     sign-off, extracted
+differential gain at 300 MHz after calibration (dB)  20.66 (ss_cold)   21.31   21.38 (ff_cold)  >= 14 dB        met     sign-off, extracted
+supply power after calibration (mW)                  13.8 (ss_cold)    20.8    24.2 (ff_cold)   <= 40 mW at tt  met     sign-off, extracted
+change of M2's current in the 50 ns before the       0.13 (tt)         0.13    0.34 (ff_cold)   <= 0.5 %        met     sign-off, extracted
 bit-5 strobe (%)
 ===================================================  ================  ======  ===============  ==============  ======  ===================
 
-The power limit is set at typical only. The start-up's codes lie 3 to 6 below trim's at tt, ss_hot and
-ss_cold and 1 above at ff_cold. Trim searches on
+The power limit is set at typical only. The start-up's codes lie 1 or 2 below trim's at tt, ss_hot and
+ss_cold and equal it at ff_cold. Trim searches on
 small-signal amplitudes and the start-up on the -20 dBm tone, at which the two paths' gains differ from
 the small-signal ratio by about 0.2 dB (design notes, Trim against start-up code), and M2's current
 still lags each code step a little at the strobe (design notes, Settling after a code step).
+
+At the fast and hot crossings of the operating ranges (ff, 85 C, resistors and capacitors low), which
+none of the four corners reaches, ``signoff run signoff/crossings.toml`` at commit d804b1a gives the
+start-up code 47 with 0.034 dB of imbalance at 1.62 V and code 47 with 0.057 dB at 1.98 V, against
+0.8 dB.
 
 Mismatch, 30 fixed-seed samples at ss_hot (trim testbench: each sample's own 64-code sweep, offset run
 and search):
@@ -216,16 +224,16 @@ Parameter                                          Result             Limit     
 =================================================  =================  ===========  ======  ===================
 samples within the gain and 0.8 dB imbalance rows  30 of 30           at least 28  met     sign-off, extracted
 detector-and-comparator offset, sigma              1.57 mV            <= 2.75 mV   met     sign-off, extracted
-imbalance at 300 MHz after the search              0.003 to 0.227 dB                       sign-off, extracted
-imbalance at 300 MHz before the search, code 32    1.25 to 1.97 dB                         sign-off, extracted
-reached code                                       45 to 53                                sign-off, extracted
-differential gain at 1 GHz                         17.87 to 18.60 dB                       sign-off, extracted
-noise figure at 1 GHz after the search             4.93 to 5.12 dB                         sign-off, extracted
-noise figure at 1 GHz before the search, code 32   5.19 to 5.50 dB                         sign-off, extracted
+imbalance at 300 MHz after the search              0.005 to 0.215 dB                       sign-off, extracted
+imbalance at 300 MHz before the search, code 32    1.46 to 2.58 dB                         sign-off, extracted
+reached code                                       44 to 54                                sign-off, extracted
+differential gain at 1 GHz                         18.21 to 18.89 dB                       sign-off, extracted
+noise figure at 1 GHz after the search             5.37 to 5.52 dB                         sign-off, extracted
+noise figure at 1 GHz before the search, code 32   5.58 to 5.81 dB                         sign-off, extracted
 =================================================  =================  ===========  ======  ===================
 
 The specification judges the noise figure at the corners, not over the samples. Over the 30 samples at
-ss_hot it exceeds 5 dB in some of them, by up to 0.12 dB.
+ss_hot it exceeds 5 dB in every one, by 0.37 to 0.52 dB.
 
 Stability, bias and linearity (mu is the least from 10 MHz to 10 GHz, and the IIP3 testbench sends two
 tones of -30 dBm at 1 and 1.01 GHz):
@@ -233,30 +241,29 @@ tones of -30 dBm at 1 and 1.01 GHz):
 ==============================================  ==============  =====  ===============  =========  ============  ===================
 Parameter                                       Min             Typ    Max              Limit      Status        Run
 ==============================================  ==============  =====  ===============  =========  ============  ===================
-Edwards-Sinsky mu, codes 0, 32 and 63           1.131 (ss_hot)  1.149  1.194 (ff_cold)  >= 1       met           sign-off, extracted
-bias start-up from en (ns)                      276 (ff_cold)   339    444 (ss_cold)    <= 500 ns  met           sign-off, extracted
+Edwards-Sinsky mu, codes 0, 32 and 63           1.132 (ss_hot)  1.150  1.195 (ff_cold)  >= 1       met           sign-off, extracted
+bias start-up from en (ns)                      278 (ff_cold)   342    449 (ss_cold)    <= 500 ns  met           sign-off, extracted
 loop gain of the bias's positive feedback (dB)  -6.40 (ss_hot)  -6.28  -6.22 (ff_cold)  <= -3 dB   met           sign-off, extracted
-phase margin of the CS bias loop, codes 0, 32,  56.0 (ss_cold)  65.2   67.3 (ss_hot)    >= 45      met           sign-off, extracted
+phase margin of the CS bias loop, codes 0, 32,  54.2 (tt)       54.2   70.8 (ss_hot)    >= 45      met           sign-off, extracted
 and 63 (degrees)
+return of the CS bias loop from vbias at 1 V    0.62 (ff_cold)  0.84   1.17 (ss_cold)   <= 2 us    met           sign-off, extracted
+with both drains at ground, codes 0, 32 and 63
+(us)
 supply current with en low (uA)                 1.8 (ss_cold)   4.9    5.6 (ff_cold)    <= 50 uA   met           sign-off, extracted
-IIP3 at 1 GHz, code 32, tt only (dBm)                           -0.3                    >= -8 dBm  met, stretch  sign-off, extracted
+IIP3 at 1 GHz, code 32, tt only (dBm)                           -1.2                    >= -8 dBm  met, stretch  sign-off, extracted
 ==============================================  ==============  =====  ===============  =========  ============  ===================
 
 Open items
 ----------
 
 One row of the specification is unmet and stands in the pending list: the noise figure at 1 GHz after
-calibration reads 5.03 dB at ss_hot against 5 dB with every block extracted (4.99 dB with only the core
-extracted). The output buffers' coupling plates put 28.5 fF from each buffer's gate to vss, which loads
-the core's drains, and the extracted detectors' offset ends the search one code lower (design notes,
-Noise figure at ss_hot, attempt 7). Two items of the project's own stand in the pending list too:
-
-- At ss_hot_passives_low (ss, 1.62 V, 85 C, resistors and capacitors low), a crossing outside the
-  sign-off corners, the CS amplitude spans +19.96% from code 32 to code 63 and its top step falls by
-  0.14% (schematic with the layout estimate), because M2 leaves saturation at code 63.
-- The CS bias loop also holds in a latched state with vbias near 1 V and M2 in triode. The start-up
-  avoids it through the replica's diode phase, and the static testbenches reach the regulated state by a
-  nodeset. A detector that returns the replica to its diode connection is not built.
+calibration reads 5.43 dB at ss_hot against 5 dB with every block extracted. M2 runs at L = 0.18 um so
+that the CS gain keeps rising through the DAC's range at the fast and hot corners, which raised it from
+5.03 dB (design notes, CS gain capped at the fast and hot corners). The pending list holds one item of
+the project's own: at tt and -40 C, a record crossing, trim's static sweep gives one CS step of -0.041%
+(1.62 V) and one of +0.037% (1.98 V) where the steps around them rise by 0.7 to 0.8%. With a tighter
+ngspice tolerance the same codes rise by about 0.75% each, so the operating point's tolerance moves
+them, not the circuit (design notes, Step that falls at tt and -40 C in trim's static sweep).
 
 Noise model
 -----------
@@ -264,8 +271,8 @@ Noise model
 The Python model of errors and noise (popbalun/model.py) sums the noise-factor terms of the CG device,
 the sink, the CS device with Rb, both loads and the residual of path-gain mismatch, and adds the buffers
 by Friis. Its parameters come from block runs of the ``model`` testbench at the same corner and code. In
-the sign-off run at commit c7f6d44 at tt it reads 3.80 dB against the transistors' 3.93 dB at the code
-the search reaches (63), an error of 0.13 dB against the 0.5 dB limit. The model has no capacitances, so it reads low
+the model testbench at commit d804b1a at tt it reads 4.66 dB against the transistors' 4.57 dB at the
+code the search reaches (46), an error of 0.09 dB against the 0.5 dB limit. The model has no capacitances, so it reads low
 toward the band edges.
 
 The model's records are made by ``make records-model`` on lna_core's schematic, and doc/model_records.rst
@@ -285,7 +292,7 @@ Calibration logic
 -----------------
 
 The search is checked at one corner by its own testbenches (``logic`` and ``flow`` in the sign-off run at
-commit c7f6d44):
+commit d804b1a):
 
 ================================================================  ======  =========
 Figure                                                            Limit   Result
@@ -308,10 +315,10 @@ one testbench at one corner: ``signoff sim benches/plots.toml response --corner 
 ``--corner ss_hot`` (trim's search, then .ac and .noise sweeps at the code it reaches), and
 ``signoff sim benches/plots.toml startup --corner tt``. Each run's folder is under build/check/plots.
 
-The plot runs repeat the sign-off's figures. The response runs reach codes 63 and 48 at tt and ss_hot,
-as the sign-off's trim does, with the same gain, S11 and noise figure at 1 GHz, and the startup run at tt
-reaches code 57 with the same imbalance (0.028 dB) and calibration time. The plots were drawn from these
-runs, whose circuits and testbenches are those of the sign-off run at c7f6d44.
+The plot runs repeat the sign-off's figures. The response runs reach codes 46 and 47 at tt and ss_hot,
+as trim does, with the same gain, S11 and noise figure at 1 GHz, and the startup run at tt reaches code
+45 with the same imbalance (0.023 dB) and calibration time. The plots were drawn from these runs on a
+clean clone at commit d804b1a, the commit of the sign-off run.
 
 .. figure:: gain_s11.png
    :width: 80%
@@ -336,7 +343,7 @@ runs, whose circuits and testbenches are those of the sign-off run at c7f6d44.
    :width: 80%
 
    Start-up at tt: en, done, the code and both outputs, from the whole-circuit transient with the search
-   in d_cosim, and the last 10 ns of both outputs. The code reads 62 for 17 ps at 1.65 us and 59 for
-   30 ps at 1.85 us, between one bit rising and the bit above falling. done rises to 0.46 V while vdd
+   in d_cosim, and the last 10 ns of both outputs. The code reads 56 for 32 ps at 1.25 us and 47 for
+   33 ps at 1.85 us, between one bit rising and the bit above falling. done rises to 0.46 V while vdd
    ramps, before en. Run: startup
    testbench of benches/plots.toml at tt, every block extracted.

@@ -328,3 +328,8 @@ once every drawn block was extracted, the row also gives it from the sign-off ru
        core's path lagged and the start-up at ss_cold ended 4 codes high with 0.37 dB of imbalance.
      - imbalance_300mhz from the start-up at every corner: 0.066 dB at worst (ss_hot); trim and start-up codes in the design notes.
        With every block extracted (c7f6d44): 0.174 dB (ss_cold).
+   * - R42
+     - At ff, 85 C with low passives the CS gain stopped rising below balance: 2.54 dB imbalance.
+     - high
+     - M2 at L = 0.18 um, Cn 5 by 5 um.
+     - crossings.toml: 0.034 and 0.057 dB (d804b1a); nf_1ghz 5.43 dB.

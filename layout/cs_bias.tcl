@@ -79,27 +79,20 @@ set low_a [res_via xrfilter bottom 2 0]
 set low_b [res_via xrfilter bottom 2 1]
 rect m2 [lindex $low_a 0] [expr {[lindex $low_a 1] - 0.3}] [lindex $low_b 0] [expr {[lindex $low_a 1] + 0.3}]
 
-# filter capacitor: top plate from the bar's east end, bottom plate from a tab on its west side
-set bar_x [expr {[lindex [get xcfilter bar] 2] - 0.6}]
-via $bar_x [middle xcfilter bar y] 2 4 0.32 0.5
-attach setpoint $bar_x [middle xcfilter bar y]
-set plate [get xcfilter plate]
-set tab_x [expr {[lindex $plate 0] - 1.2}]
-set tab_y [expr {[lindex $plate 3] - 1.0}]
-rect m3 [expr {$tab_x - 0.4}] [expr {$tab_y - 0.4}] [lindex $plate 0] [expr {$tab_y + 0.4}]
-via $tab_x $tab_y 2 3
-attach vss $tab_x $tab_y
-
-# loop capacitor: top plate from the bar's east end, bottom plate from a tab on its west side
-set bar_x [expr {[lindex [get xcloop bar] 2] - 0.6}]
-via $bar_x [middle xcloop bar y] 2 4 0.32 0.5
-attach ibias_cs $bar_x [middle xcloop bar y]
-set plate [get xcloop plate]
-set tab_x [expr {[lindex $plate 0] - 1.2}]
-set tab_y [expr {[lindex $plate 3] - 1.0}]
-rect m3 [expr {$tab_x - 0.4}] [expr {$tab_y - 0.4}] [lindex $plate 0] [expr {$tab_y + 0.4}]
-via $tab_x $tab_y 2 3
-attach vss $tab_x $tab_y
+# MIM wiring: top plate from the bar's east end to top_net, bottom plate from a tab on its west side to vss
+proc wire_mim {name top_net} {
+    set bar_x [expr {[lindex [get $name bar] 2] - 0.6}]
+    via $bar_x [middle $name bar y] 2 4 0.32 0.5
+    attach $top_net $bar_x [middle $name bar y]
+    set plate [get $name plate]
+    set tab_x [expr {[lindex $plate 0] - 1.2}]
+    set tab_y [expr {[lindex $plate 3] - 1.0}]
+    rect m3 [expr {$tab_x - 0.4}] [expr {$tab_y - 0.4}] [lindex $plate 0] [expr {$tab_y + 0.4}]
+    via $tab_x $tab_y 2 3
+    attach vss $tab_x $tab_y
+}
+wire_mim xcfilter setpoint
+wire_mim xcloop ibias_cs
 
 attach_row xbias_row vss
 attach_row xinput_row tail

@@ -19,48 +19,51 @@ All figures below come from `signoff run signoff/popbalun.toml` as `.ci/run` run
 
 | Figure | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Differential gain at 1 GHz, input node to the 1 pF loads | at least 14 dB | 18.2 dB | ss_hot | trim |
+| Differential gain at 1 GHz, input node to the 1 pF loads | at least 14 dB | 18.6 dB | ss_hot | trim |
 | S11, 0.3 to 1.5 GHz | at most -8 dB | -8.84 dB | ss_hot | trim |
-| Noise figure at 1 GHz after calibration | at most 5 dB | 5.03 dB (unmet, pending) | ss_hot | trim |
-| Noise figure at 1 GHz after calibration, typical (stretch) | at most 3.5 dB | 3.93 dB (unmet, stretch) | tt | trim |
-| Noise figure at 1 GHz at code 32, before calibration | no limit | 3.36 to 5.34 dB | all | trim |
-| Imbalance at 300 MHz at code 32, before calibration | no limit | 1.23 to 1.89 dB | all | trim |
-| Imbalance at 300 MHz after calibration | at most 0.8 dB | 0.174 dB | ss_cold | startup |
-| Calibration time from enable | at most 2 us | 1.75 us | ss_cold | startup |
+| Noise figure at 1 GHz after calibration | at most 5 dB | 5.43 dB (unmet, pending) | ss_hot | trim |
+| Noise figure at 1 GHz after calibration, typical (stretch) | at most 3.5 dB | 4.57 dB (unmet, stretch) | tt | trim |
+| Noise figure at 1 GHz at code 32, before calibration | no limit | 3.69 to 5.69 dB | all | trim |
+| Imbalance at 300 MHz at code 32, before calibration | no limit | 1.16 to 1.86 dB | all | trim |
+| Imbalance at 300 MHz after calibration | at most 0.8 dB | 0.074 dB | ss_hot | startup |
+| Calibration time from enable | at most 2 us | 1.75 us | ss_hot | startup |
 | Differential gain at 300 MHz after calibration | at least 14 dB | 20.7 dB | ss_cold | startup |
-| Supply power | at most 40 mW | 21.5 mW | tt | startup |
+| Supply power | at most 40 mW | 20.8 mW | tt | startup |
 | Mismatch yield, 30 samples | at least 28 of 30 | 30 of 30 | ss_hot | trim |
 | Detector and comparator offset sigma, 30 samples | at most 2.75 mV | 1.57 mV | ss_hot | trim |
-| CS amplitude from code 32 to code 0 | at most -20% | -69.5% | tt | trim |
-| CS amplitude from code 32 to code 63 | at least +20% | +22.8% | tt | trim |
-| Smallest CS amplitude step between codes (project row) | above zero | +0.22% | ss_hot | trim |
-| Peak memory of one trim run (project row) | at most 600 MB | 547 MB | tt | trim |
+| CS amplitude from code 32 to code 0 | at most -20% | -73.4% | ff_cold | trim |
+| CS amplitude from code 32 to code 63 | at least +20% | +34.7% | ff_cold | trim |
+| Smallest CS amplitude step between codes (project row) | above zero | +0.58% | ff_cold | trim |
+| Peak memory of one trim run (project row) | at most 600 MB | 551 MB | tt | trim |
 | Edwards-Sinsky mu, codes 0, 32, 63 | at least 1 | 1.13 | ss_hot | stability |
-| Bias start-up | at most 500 ns | 444 ns | ss_cold | bias_start |
+| Bias start-up | at most 500 ns | 449 ns | ss_cold | bias_start |
 | Bias loop gain | at most -3 dB | -6.2 dB | ff_cold | bias_loop |
-| CS bias loop phase margin, codes 0, 32, 63 (project row) | at least 45 deg | 56.0 deg | ss_cold | cs_bias_loop |
-| M2's current drift before the bit-5 strobe (project row) | at most 0.5% | 0.45% | ff_cold | startup |
+| CS bias loop phase margin, codes 0, 32, 63 (project row) | at least 45 deg | 54.2 deg | tt | cs_bias_loop |
+| M2's current drift before the bit-5 strobe (project row) | at most 0.5% | 0.34% | ff_cold | startup |
+| CS bias loop's return from vbias at 1 V with both drains at ground, codes 0, 32, 63 (project row) | at most 2 us | 1.17 us | ss_cold | cs_bias_recover |
 | Supply current with en low (project row) | at most 50 uA | 5.6 uA | ff_cold | standby |
-| IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | -0.3 dBm | tt | iip3 |
-| Noise model against the transistors, noise figure at 1 GHz | within 0.5 dB | 0.13 dB | tt | model |
+| IIP3 at 1 GHz, code 32 (stretch) | at least -8 dBm | -1.2 dBm | tt | iip3 |
+| Noise model against the transistors, noise figure at 1 GHz | within 0.5 dB | 0.09 dB | tt | model |
 
-The figures are from the sign-off run at commit c7f6d44. The noise figure at ss_hot is 0.03 dB over its limit with every block extracted, where it met it by 0.015 dB with only the core extracted: the output buffers' coupling plates load the core's drains, and the extracted detectors' offset ends the search one code lower (design notes, Noise figure at ss_hot, attempt 7). It stands in `signoff/pending`. The trim bench reaches codes 63, 48, 51 and 42 at tt, ss_hot, ss_cold and ff_cold, and the start-up 57, 44, 48 and 43. At tt trim's balance lies at the DAC's top code, 0.11 dB short of equal amplitudes (design notes, Drawn blocks).
+The figures are from the sign-off run on a clean clone at commit d804b1a, except trim at tt, ss_cold and ff_cold, which timed out in that run while other runs loaded the machine, and the model bench, which was still running when the run was stopped before its planted faults; those come from `signoff sim signoff/popbalun.toml trim --corner tt,ss_cold,ff_cold` and `signoff sim signoff/popbalun.toml model --corner tt` on the same clone. The noise figure at ss_hot is 0.43 dB over its limit: M2 runs at L = 0.18 um so that the CS gain keeps rising through the DAC's range at the fast and hot corners, which raised it from 5.03 dB (design notes, CS gain capped at the fast and hot corners). It stands in `signoff/pending`. The trim bench reaches codes 46, 47, 45 and 42 at tt, ss_hot, ss_cold and ff_cold, and the start-up 45, 45, 44 and 42.
 
-Every drawn block has a configuration of its own in signoff/, of kind analog at the same four corners, which runs DRC in KLayout and Magic, LVS, and one row on that block alone from a bench of its own on its extraction (`make signoff` runs them all; figures from the CI run at commit c7f6d44):
+Every drawn block has a configuration of its own in signoff/, of kind analog at the same four corners, which runs DRC in KLayout and Magic, LVS, and one row on that block alone from a bench of its own on its extraction (`make signoff` runs them all; figures from `signoff run signoff/BLOCK.toml` on a clean clone at commit d804b1a for lna_core and cs_bias, and from the CI run at commit c7f6d44 for the other blocks, unchanged since):
 
 | Block | Area | Row | Limit | Worst result | Bench |
 |---|---|---|---|---|---|
-| lna_core | 19648 um2 | core gain at 1 GHz into the buffers' inputs | at least 20 dB | 21.3 dB, ss_hot | core_gain |
+| lna_core | 19648 um2 | core gain at 1 GHz into the buffers' inputs | at least 20 dB | 21.6 dB, ss_hot | core_gain |
 | out_buffer | 4287 um2 | output pole into 1 pF | at least 4 GHz | 5.23 GHz, ss_hot | buffer_gain |
 | trim_dac | 3077 um2 | smallest step over the 63 codes, in mean steps | at least 0.5 | 0.976, ss_hot | dac_steps |
 | detectors | 17577 um2 | difference of the two averages with no mismatch | at most 0.5 mV | 0.002 mV, ff_cold | detector_offset |
 | comparator | 9590 um2 | input offset with no mismatch | at most 0.5 mV | 0.047 mV, ss_cold | comparator_offset |
 | bias | 5165 um2 | settling of the sink current from en | at most 500 ns | 337 ns, ss_cold | bias_settle |
-| cs_bias | 5868 um2 | spread of xcs minus the replica's drain, xcs from 0.6 to 1.5 V | at most 35 mV | 6.5 mV, ss_cold | cs_bias_track |
+| cs_bias | 8268 um2 | spread of xcs minus the replica's drain, xcs from 0.6 to 1.5 V | at most 35 mV | 15.3 mV, ss_cold | cs_bias_track |
 
 The clock buffer stays a schematic of kit cells. The planted layout faults, a unit of R1's load strapped to R2 in lna_core and a unit of the DAC's MSB wired to its LSB, are refused by LVS in the blocks' own configurations.
 
-The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`, about 20 minutes on 8 cores). The noise model's records (noise figure against imbalance over the 64 codes, the search over 1000 mismatch draws and noise figure from 0.2 to 2 GHz) are in doc/model_records.rst (`make records-model`). Both record files were made on the design before the CS bias block and the redrawn core (commits 81d3307 and 2c5f351) and have not been rerun since. The attempts on the noise figure, with their runs at the four corners and at ss_hot_passives_low, are in doc/design_notes.rst. The datasheet is doc/datasheet.rst.
+signoff/crossings.toml holds the whole-circuit start-up at the fast and hot crossings of the operating ranges, ff at 85 C with low resistors and capacitors at 1.62 V (ff_hot) and at 1.98 V (ff_hot_high_supply), to the 0.8 dB imbalance row, since none of the four sign-off corners is fast and hot. On a clean clone at commit d804b1a it reads 0.034 dB and 0.057 dB (SIGNOFF PASS).
+
+The crossings of the operating ranges, the headroom run and the cold-corner mismatch runs are records outside CI, in doc/corners.rst (`make records`). The noise model's records (noise figure against imbalance over the 64 codes, the search over 1000 mismatch draws and noise figure from 0.2 to 2 GHz) are in doc/model_records.rst (`make records-model`). doc/corners.rst was made on the design at commit d804b1a with `python3 benches/records.py 8 --reuse trim:4,startup:8 --skip trim_mismatch,noise_breakdown,tone_balance`: trim and the start-up over the crossings and the grid, stability, the bias runs and the headroom run are rerun, and the cold-corner mismatch runs (60 trim runs), the noise breakdown and the search on the large-signal amplitudes were left out of that record for want of machine time, which its Problems section lists. doc/model_records.rst was made on the design before the CS bias block and the redrawn core (commit 2c5f351) and has not been rerun since. The attempts on the noise figure, with their runs at the four corners and at ss_hot_passives_low, are in doc/design_notes.rst. The datasheet is doc/datasheet.rst.
 
 The search has its own rows, at one corner, from `make logic`:
 
