@@ -59,7 +59,8 @@ Port       Direction  Description
 =========  =========  ============================================================================
 rfin       input      50 ohm RF input, 0.2 to 2 GHz. Its DC level is set by the CG stage (0.58 V at
                       ss_hot to 0.85 V at ff_cold), so the source must be AC-coupled off chip
-                      through at most 100 pF. The 200 fF pad is outside the IP.
+                      through 100 pF, the value with which every figure was measured. The 200 fF
+                      pad is outside the IP.
 outp       output     CG path output, for a 1 pF mixer input
 outn       output     CS path output, for a 1 pF mixer input
 clk        input      10 MHz calibration clock, CMOS levels
@@ -109,7 +110,8 @@ Condition                               Value
 ======================================  ===============================================
 supply, vdd                             1.62 to 1.98 V
 temperature                             -40 to 85 C
-source                                  50 ohm, through a 200 fF pad and at most 100 pF
+source                                  50 ohm, through a 200 fF pad and through 100 pF,
+                                        the value with which every figure was measured
 load                                    1 pF on each of outp and outn
 calibration clock                       10 MHz, through 50 ohm and the pad in every testbench
 calibration tone                        -20 dBm available at 300 MHz, from en until done

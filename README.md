@@ -99,7 +99,7 @@ This builds the same environment and passes the tests of the measurement code:
 
 | Port | Direction | Description |
 |---|---|---|
-| rfin | input | 50 ohm RF input, 0.2 to 2 GHz. It sits between 0.58 V (ss_cold) and 0.85 V (ff_cold), 0.72 V at tt, so the source is AC-coupled off chip through at most 100 pF. |
+| rfin | input | 50 ohm RF input, 0.2 to 2 GHz. It sits between 0.58 V (ss_cold) and 0.85 V (ff_cold), 0.72 V at tt, so the source is AC-coupled off chip through 100 pF, the value with which every figure was measured. |
 | outp, outn | output | differential output, each for a 1 pF mixer input. outp carries the CG path. |
 | clk | input | 10 MHz calibration clock, CMOS levels |
 | en | input | high enables the bias and starts the calibration. Low powers the IP down and resets the search (code 32). en must be held low until vdd is within its range, because the search has no power-on reset. |
