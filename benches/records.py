@@ -169,6 +169,8 @@ def main():
                 sys.exit(f"records: {option} needs a list of sections")
             for label in label_list(arguments[index + 1]):
                 if option == "--skip":
+                    if ":" in label:
+                        sys.exit(f"records: --skip takes section names only, not '{label}'")
                     skip.add(label)
                 else:
                     name, _, count = label.partition(":")
